@@ -1,0 +1,165 @@
+#!/usr/bin/env python3
+"""Suklat offset bench: raw and trimmed thresholds of one mismatch sample."""
+
+import os
+import sys
+
+sys.path.insert(0, os.path.dirname(os.path.abspath(__file__)))
+import suklat_deck as deck  # noqa: E402
+from suklat_measure import MeasureError, decisions, read_wrdata  # noqa: E402
+
+SLOW_PERIOD = 8e-9
+FAST_PERIOD = 2e-9
+CAL_CYCLES = 180
+RAMP_STEP = 0.1e-3
+RAMP_HALF = 20
+SETTLE = 4
+BISECTIONS = 12
+
+
+def logic_and_controls(info, line, rst_events, cal_events, slow_events):
+    """Fixture, logic and stimulus shared by every deck of this bench.
+
+    The raw-threshold decks keep the logic in reset, so every deck has the
+    same devices in the same order and draws the same mismatch.
+    """
+    vdd, vcm = info["vdd"], info["vcm"]
+    return f"""{deck.header_lines(info)}
+{deck.fixture(vdd, line.clock_pwl(vdd))}
+{deck.cosim_logic(vdd)}
+VRST rst_n 0 {deck.step_pwl(rst_events, 0.0)}
+VCAL cal 0 {deck.step_pwl(cal_events, 0.0)}
+VSLOW slow 0 {deck.step_pwl(slow_events, 0.0)}
+VPAT pattern 0 {line.input_pwl(0.0)}
+VSHIFT shift 0 0
+BSRCP srcp 0 V = {vcm} + v(pattern)/2 + v(shift)/2
+BSRCN srcn 0 V = {vcm} - v(pattern)/2 - v(shift)/2
+"""
+
+
+def raw_threshold(info, slow):
+    """Threshold with the logic held in reset, by bisection of a dc input."""
+    vdd = info["vdd"]
+    period = SLOW_PERIOD if slow else FAST_PERIOD
+    line = deck.Timeline()
+    for _ in range(6):
+        line.add(period, 0.0)
+    text = f"""* Suklat raw threshold
+{logic_and_controls(info, line, [], [], [(0.1e-9, vdd * slow)])}"""
+    tsample = line.time - 0.1e-9
+    text += f"""
+.option method=gear
+.save v(q) v(clk)
+.tran 10p {line.time:.6e} 0 20p
+.control
+let lo = -0.05
+let hi = 0.05
+let n = 0
+while n < {BISECTIONS}
+  let mid = (lo + hi)/2
+  alter VSHIFT dc = $&mid
+  tran 10p {line.time:.6e} 0 20p
+  meas tran qend find v(q) at={tsample:.6e}
+  if qend > {vdd / 2}
+    let hi = mid
+  else
+    let lo = mid
+  end
+  destroy all
+  let n = n + 1
+end
+let vth = (lo + hi)/2
+echo "raw_threshold = $&vth"
+.endc
+.end
+"""
+    log = deck.run_ngspice(text, f"raw_{'slow' if slow else 'fast'}", info)
+    for row in log.splitlines():
+        if row.startswith("raw_threshold = "):
+            return float(row.split("=")[1])
+    raise deck.BenchError("the bisection printed no threshold")
+
+
+def residual(record, vdd, line, tag):
+    """Threshold of a rising 0.1 mV ramp: midway between the last 0 and the first 1."""
+    edges, got = decisions(record["time"], record["v(clk)"], record["v(q)"], record["v(qb)"], vdd)
+    if len(edges) != len(line.cycles):
+        raise MeasureError(f"{len(edges)} clock edges for {len(line.cycles)} cycles")
+    ramp = [(value, decision) for (_, _, value, name), decision in zip(line.cycles, got)
+            if name == tag]
+    if any(decision is None for _, decision in ramp):
+        raise MeasureError(f"an unresolved decision in the {tag} ramp")
+    ones = [value for value, decision in ramp if decision == 1]
+    zeros = [value for value, decision in ramp if decision == 0]
+    if not ones:
+        return ramp[-1][0] + RAMP_STEP / 2
+    if not zeros:
+        return ramp[0][0] - RAMP_STEP / 2
+    first_one = min(ones)
+    below = [value for value in zeros if value < first_one]
+    last_zero = max(below) if below else first_one - RAMP_STEP
+    return (first_one + last_zero) / 2
+
+
+def main():
+    info = deck.corner()
+    vdd = info["vdd"]
+
+    raw_fast = raw_threshold(info, 0)
+    raw_slow = raw_threshold(info, 1)
+
+    # calibrate at 125 MHz, then ramp each range at its own clock
+    line = deck.Timeline()
+    for _ in range(6 + CAL_CYCLES):
+        line.add(SLOW_PERIOD, 0.0, "cal")
+    ramp = [(step - RAMP_HALF) * RAMP_STEP for step in range(2 * RAMP_HALF + 1)]
+    for _ in range(SETTLE):
+        line.add(FAST_PERIOD, -2e-3, "settle")
+    for value in ramp:
+        line.add(FAST_PERIOD, value, "fast")
+    slow_at = line.time + 0.5e-9
+    for _ in range(SETTLE):
+        line.add(SLOW_PERIOD, -2e-3, "settle")
+    for value in ramp:
+        line.add(SLOW_PERIOD, value, "slow")
+    rst = [(18e-9, vdd)]
+    cal = [(50e-9, vdd), (50e-9 + 3 * SLOW_PERIOD, 0.0)]
+    text = "* Suklat calibration and residual offset\n" + logic_and_controls(
+        info, line, rst, cal, [(slow_at, vdd)])
+    saved = "v(clk) v(q) v(qb) v(done) v(unknown) " + " ".join(
+        f"v(code_fast{bit}) v(code_slow{bit})" for bit in range(9))
+    text += f"""
+.option method=gear
+.save {saved}
+.tran 10p {line.time:.6e} 0 20p
+.control
+set wr_singlescale
+set wr_vecnames
+run
+wrdata offset.data {saved}
+.endc
+.end
+"""
+    deck.run_ngspice(text, "offset", info)
+    record = read_wrdata(os.path.join(info["dir"], "offset.data"))
+    if record["v(unknown)"].max() > vdd / 2:
+        raise MeasureError("the trim logic drove an unknown output")
+    cal_end = line.cycles[6 + CAL_CYCLES - 1][0]
+    if record["v(done)"][record["time"].searchsorted(cal_end)] < 0.9 * vdd:
+        raise MeasureError("done did not rise within the calibration window")
+    fast = deck.bits_to_code([record[f"v(code_fast{bit})"][-1] for bit in range(8, -1, -1)], vdd)
+    slow = deck.bits_to_code([record[f"v(code_slow{bit})"][-1] for bit in range(8, -1, -1)], vdd)
+    print(f"code_fast = {fast[1] * (1 if fast[0] else -1)}")
+    print(f"code_slow = {slow[1] * (1 if slow[0] else -1)}")
+    print(f"raw_fast_mv = {raw_fast * 1e3:.4f}")
+    print(f"raw_slow_mv = {raw_slow * 1e3:.4f}")
+    print(f"residual_fast_mv = {abs(residual(record, vdd, line, 'fast')) * 1e3:.4f}")
+    print(f"residual_slow_mv = {abs(residual(record, vdd, line, 'slow')) * 1e3:.4f}")
+
+
+if __name__ == "__main__":
+    try:
+        main()
+    except (deck.BenchError, MeasureError) as error:
+        print(f"offset_bench: {error}", file=sys.stderr)
+        sys.exit(1)
