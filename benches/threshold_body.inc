@@ -33,7 +33,7 @@ VINN srcn 0 pwl(0 {vcm-(sel ? vth+big : vtest)/2}
 .option method=gear reltol=1e-4
 .csparam tclkc={tclk}
 .csparam vddc={vdd}
-.tran 2p {3*tclk} 0 {tstep}
+.tran 2p {1.5*tclk} 0 {tstep}
 
 .control
 set wr_singlescale
@@ -62,8 +62,8 @@ while r <= range_last
     let tstepc = tstep_slow
   end
   alterparam tclk = $&tclkc
-  let tsample = 3*tclkc - 0.1n
-  let tstop = 3*tclkc
+  let tsample = 1.5*tclkc - 0.1n
+  let tstop = 1.5*tclkc
   let tpattern = 11*tclkc
   let k = 0
   while k < 3

@@ -12,9 +12,9 @@ XMreftop iref iref refx vss sg13_lv_nmos w=4u l=1u ng=4 as=1.06p ad=0.76p ps=8.1
 XMref refx refx vss vss sg13_lv_nmos w=4u l=1u ng=4 as=1.06p ad=0.76p ps=8.12u pd=5.52u
 
 * sink the fast DAC diode
-* 16 reference units give 40 uA for 100 DAC units at 0.40 uA each
-XMsinkf sinkf refx vss vss sg13_lv_nmos w=16u l=1u ng=16 as=3.34p ad=3.04p ps=24.68u pd=22.08u
-XMcascf vdacf iref sinkf vss sg13_lv_nmos w=16u l=1u ng=16 as=3.34p ad=3.04p ps=24.68u pd=22.08u
+* 12 reference units give 30 uA for 75 DAC units at 0.40 uA each
+XMsinkf sinkf refx vss vss sg13_lv_nmos w=12u l=1u ng=12 as=2.58p ad=2.28p ps=19.16u pd=16.56u
+XMcascf vdacf iref sinkf vss sg13_lv_nmos w=12u l=1u ng=12 as=2.58p ad=2.28p ps=19.16u pd=16.56u
 
 * sink the slow DAC diode
 * 4 reference units give 10 uA for 61 DAC units at 0.164 uA, the fast current over the pair's gm ratio of 2.45
@@ -23,17 +23,18 @@ XMcascs vdacs iref sinks vss sg13_lv_nmos w=4u l=1u ng=4 as=1.06p ad=0.76p ps=8.
 
 * mirror the DAC unit
 * diodes of DAC units (0.3u/0.6u), wide enough that vdac settles in three fast cycles after a range change
-XMdiodef vdacf vdacf vdd vdd sg13_lv_pmos w=30u l=0.6u ng=100 as=5.79p ad=5.7p ps=69.2u pd=68u
+XMdiodef vdacf vdacf vdd vdd sg13_lv_pmos w=22.5u l=0.6u ng=75 as=4.32p ad=4.32p ps=51.6u pd=51.6u
 XMdiodes vdacs vdacs vdd vdd sg13_lv_pmos w=18.3u l=0.6u ng=61 as=3.522p ad=3.522p ps=42.08u pd=42.08u
 
 * feed the tail replicas
-* slow DAC units: 29 give 4.75 uA (fast tail 304 uA at 1:64), 7 give 1.15 uA (slow tail 73 uA)
-XMfeedf vtailf vdacs vdd vdd sg13_lv_pmos w=8.7u l=0.6u ng=29 as=1.698p ad=1.698p ps=20.32u pd=20.32u
+* slow DAC units: 73 give 12 uA (fast tail 300 uA at 1:25), 7 give 1.15 uA (slow tail 73 uA at 1:64);
+* the fast replica carries more so that vtail settles within three fast cycles of a range change
+XMfeedf vtailf vdacs vdd vdd sg13_lv_pmos w=21.9u l=0.6u ng=73 as=4.206p ad=4.206p ps=50.24u pd=50.24u
 XMfeeds vtails vdacs vdd vdd sg13_lv_pmos w=2.1u l=0.6u ng=7 as=0.444p ad=0.444p ps=5.36u pd=5.36u
 
 * replicate the tail
-* half a 2u/0.4u tail finger, so the tail of 32u/0.4u carries 64 times the replica current
-XMrepf vtailf vtailf vss vss sg13_lv_nmos w=0.5u l=0.4u ng=1 as=0.17p ad=0.17p ps=1.68u pd=1.68u
+* 1.28u and 0.5u against the tail's 32u/0.4u: ratios of 25 and 64
+XMrepf vtailf vtailf vss vss sg13_lv_nmos w=1.28u l=0.4u ng=1 as=0.4352p ad=0.4352p ps=3.24u pd=3.24u
 XMreps vtails vtails vss vss sg13_lv_nmos w=0.5u l=0.4u ng=1 as=0.17p ad=0.17p ps=1.68u pd=1.68u
 
 * select the tail bias

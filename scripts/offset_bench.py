@@ -12,21 +12,31 @@ SLOW_PERIOD = 8e-9
 FAST_PERIOD = 2e-9
 CAL_CYCLES = 180
 RAMP_STEP = 0.1e-3
-RAMP_HALF = 20
+RAMP_HALF = 16
 SETTLE = 4
-BISECTIONS = 12
+BISECTIONS = 10
 
 
-def logic_and_controls(info, line, rst_events, cal_events, slow_events):
-    """Fixture, logic and stimulus shared by every deck of this bench.
+def held_in_reset(vdd, slow):
+    """Logic outputs while rst_n is low: no short, code zero, range from the pin."""
+    lines = ["* hold the logic outputs as in reset",
+             "VSHORT short 0 0", f"VSLOWA slow_a 0 {vdd * slow}", "VSIDE side 0 0"]
+    lines += [f"V{pin.upper()} {pin} 0 0" for pin in deck.CODE_PINS]
+    return "\n".join(lines) + "\n"
 
-    The raw-threshold decks keep the logic in reset, so every deck has the
-    same devices in the same order and draws the same mismatch.
+
+def logic_and_controls(info, line, rst_events, cal_events, slow_events, logic):
+    """Fixture and stimulus shared by every deck of this bench.
+
+    d_cosim serves one transient a process, so the bisection decks, which run
+    many, hold the logic's reset outputs with sources instead. The transistors
+    are the same in every deck and in the same order, so each draws the same
+    mismatch.
     """
     vdd, vcm = info["vdd"], info["vcm"]
     return f"""{deck.header_lines(info)}
 {deck.fixture(vdd, line.clock_pwl(vdd))}
-{deck.cosim_logic(vdd)}
+{logic}
 VRST rst_n 0 {deck.step_pwl(rst_events, 0.0)}
 VCAL cal 0 {deck.step_pwl(cal_events, 0.0)}
 VSLOW slow 0 {deck.step_pwl(slow_events, 0.0)}
@@ -42,15 +52,15 @@ def raw_threshold(info, slow):
     vdd = info["vdd"]
     period = SLOW_PERIOD if slow else FAST_PERIOD
     line = deck.Timeline()
-    for _ in range(6):
-        line.add(period, 0.0)
+    line.add(period, 0.0)
+    line.add(period, 0.0)
     text = f"""* Suklat raw threshold
-{logic_and_controls(info, line, [], [], [(0.1e-9, vdd * slow)])}"""
-    tsample = line.time - 0.1e-9
+{logic_and_controls(info, line, [], [], [(0.1e-9, vdd * slow)], held_in_reset(vdd, slow))}"""
+    tsample = 1.5 * period - 0.1e-9
     text += f"""
 .option method=gear
 .save v(q) v(clk)
-.tran 10p {line.time:.6e} 0 20p
+.tran 10p {1.5 * period:.6e} 0 20p
 .control
 let lo = -0.05
 let hi = 0.05
@@ -58,7 +68,7 @@ let n = 0
 while n < {BISECTIONS}
   let mid = (lo + hi)/2
   alter VSHIFT dc = $&mid
-  tran 10p {line.time:.6e} 0 20p
+  tran 10p {1.5 * period:.6e} 0 20p
   meas tran qend find v(q) at={tsample:.6e}
   if qend > {vdd / 2}
     let hi = mid
@@ -125,7 +135,7 @@ def main():
     rst = [(18e-9, vdd)]
     cal = [(50e-9, vdd), (50e-9 + 3 * SLOW_PERIOD, 0.0)]
     text = "* Suklat calibration and residual offset\n" + logic_and_controls(
-        info, line, rst, cal, [(slow_at, vdd)])
+        info, line, rst, cal, [(slow_at, vdd)], deck.cosim_logic(vdd))
     saved = "v(clk) v(q) v(qb) v(done) v(unknown) " + " ".join(
         f"v(code_fast{bit}) v(code_slow{bit})" for bit in range(9))
     text += f"""
