@@ -39,6 +39,9 @@ Dump far from the summing node
 Settling against the wait
    ``block_dac`` settles to 0.3% in 18 to 33 ns with a 16-unit bench diode, against 16 ns for a wait of two cycles at 125 MHz. The first calibrations at W = 2 stored exactly 128 in both ranges. The wait was raised to 4 cycles. The bias block's diodes are 100 and 61 units, which settle faster than the bench's.
 
+Range change at 500 MHz
+   The function bench at typical missed 2.5 mV decisions on the fourth cycle after a slow-to-fast change. A bench with the codes stepped by sources showed vtail 12.8 mV short of its fast value 6 ns after the change, against 0.1 mV for vdac. The fast tail replica carried 4.75 uA (1:64). It now carries 12 uA (1:25), which leaves 1.0 mV on vtail at 6 ns, and the fast DAC diode was cut from 100 to 75 units (40 to 30 uA) to pay for it in the slow range. One 2.5 mV decision is still missed at slow_cold.
+
 Benches and logic
 -----------------
 
@@ -53,3 +56,18 @@ Reset test without an edge
 
 Simulation time
    The function bench took 7 min 39 s at typical with reltol 1e-4 and a 10 ps step, and 4 min 3 s with the default reltol and a 20 ps step. Both gave the same codes and the same decisions, so the command benches use the faster setting.
+
+Limits not met
+--------------
+
+Delay rows
+   Both delay rows are open (``signoff/pending``). Each attempt is recorded here with the run that measured it.
+
+   1. Output latch sized for its load (2.4u NAND pMOS, 2u nMOS): the latch alone took 163 ps at typical and 243 ps at slow_cold from lp to q in ``block_srlatch``, against 140 ps budgeted for it and the output stage.
+   2. Output latch inputs buffered (needed against the stored-state offset above), first inverter tripping just below mid-supply, output inverters doubled: delay_fast at code zero went from 0.72 to 0.68 ns at typical (``signoff sim ... delay_fast --corner typical``). The whole run gives 0.45 to 0.72 ns at typical and fast_hot and 1.13 ns at slow_cold, where the latch's regeneration time constant (102 ps in ``block_latch``) and the common dip of lp and ln before regeneration dominate.
+   3. Slow-range load raised from 7.8 to 11 kohm in a scratch copy, to give the DAC more headroom at full code: after a 0.5 V overload the preamplifier's output difference still drifted by about 20 mV through the following 4 ns reset phase, so the change was not kept. The threshold at that load was not measured.
+
+   At full code of either side, a 1 mV input after 0.5 V of the opposite sign is decided wrongly at every corner, in both ranges. At full code the DAC side of the preamplifier rests within about 0.2 V of the supply in the fast range and 0.13 V in the slow range, where the units are in triode. A 0.5 V input drives that side to the supply, the units lose their current, vdac is kicked through their gate-drain capacitance (about 20 mV) and the summing node and dump loop take longer than a cycle to return. At code zero the same pattern is decided right at every corner. Meeting the rows needs headroom for the DAC at full code, or a preamplifier that limits its swing, and a faster latch at slow_cold.
+
+Stretch row: kickback
+   The kickback bench reads 2.5 mV at typical and 4.0 mV at fast_hot against 2 mV. The latch input pair is small next to the preamp output node, so each clock edge kicks the outputs by 70 to 180 mV, and part of that reaches the inputs through the pair's gate-drain capacitance.

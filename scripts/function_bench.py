@@ -7,7 +7,7 @@ import sys
 
 sys.path.insert(0, os.path.dirname(os.path.abspath(__file__)))
 import suklat_deck as deck  # noqa: E402
-from suklat_measure import MeasureError, decisions, read_wrdata  # noqa: E402
+from suklat_measure import MeasureError, decisions  # noqa: E402
 
 SLOW_PERIOD = 8e-9
 FAST_PERIOD = 2e-9
@@ -93,8 +93,6 @@ def main():
     cal = deck.step_pwl([(shift["cal"], vdd), (shift["cal"] + 3 * SLOW_PERIOD, 0.0)], 0.0)
     slow = deck.step_pwl([(time, vdd * level) for time, level in slow_events], 0.0)
 
-    saved = "v(clk) v(q) v(qb) v(done) v(unknown) v(short) v(slow_a) " + " ".join(
-        f"v(code_fast{bit}) v(code_slow{bit})" for bit in range(9))
     text = f"""* Suklat function
 {deck.header_lines(info)}
 {deck.fixture(vdd, line.clock_pwl(vdd))}
@@ -109,20 +107,8 @@ VPAT pattern 0 {line.input_pwl(0.0)}
 BDIFF diff 0 V = v(pattern) + (1 - 2*v(slow_a)/{vdd}) * (v(short)/{vdd}*{vcal:.6g} + (1 - v(short)/{vdd})*{OFFSET})
 BSRCP srcp 0 V = {vcm} + v(diff)/2
 BSRCN srcn 0 V = {vcm} - v(diff)/2
-
-.option method=gear
-.save {saved}
-.tran 10p {line.time:.6e} 0 20p
-.control
-set wr_singlescale
-set wr_vecnames
-run
-wrdata function.data {saved}
-.endc
-.end
 """
-    deck.run_ngspice(text, "function", info)
-    record = read_wrdata(os.path.join(info["dir"], "function.data"))
+    record = deck.run_transient(text, "function", info, line.time, deck.CALIBRATION_SAVED)
 
     # read the decisions of every cycle
     edges, got = decisions(record["time"], record["v(clk)"], record["v(q)"], record["v(qb)"], vdd)
@@ -144,8 +130,7 @@ wrdata function.data {saved}
     index_end = record["time"].searchsorted(cal_end)
     done = record["v(done)"][index_end] > 0.9 * vdd
     unknown = record["v(unknown)"].max() > vdd / 2
-    fast = deck.bits_to_code([record[f"v(code_fast{bit})"][-1] for bit in range(8, -1, -1)], vdd)
-    slow_code = deck.bits_to_code([record[f"v(code_slow{bit})"][-1] for bit in range(8, -1, -1)], vdd)
+    fast, slow_code = deck.stored_codes(record, vdd)
     large = fast[1] > 100 and slow_code[1] > 100 and fast[0] != slow_code[0]
     print(f"cal_done = {int(done)}")
     print(f"unknown_outputs = {int(unknown)}")

@@ -6,7 +6,7 @@ import sys
 
 sys.path.insert(0, os.path.dirname(os.path.abspath(__file__)))
 import suklat_deck as deck  # noqa: E402
-from suklat_measure import MeasureError, decisions, read_wrdata  # noqa: E402
+from suklat_measure import MeasureError, decisions  # noqa: E402
 
 SLOW_PERIOD = 8e-9
 FAST_PERIOD = 2e-9
@@ -136,29 +136,13 @@ def main():
     cal = [(50e-9, vdd), (50e-9 + 3 * SLOW_PERIOD, 0.0)]
     text = "* Suklat calibration and residual offset\n" + logic_and_controls(
         info, line, rst, cal, [(slow_at, vdd)], deck.cosim_logic(vdd))
-    saved = "v(clk) v(q) v(qb) v(done) v(unknown) " + " ".join(
-        f"v(code_fast{bit}) v(code_slow{bit})" for bit in range(9))
-    text += f"""
-.option method=gear
-.save {saved}
-.tran 10p {line.time:.6e} 0 20p
-.control
-set wr_singlescale
-set wr_vecnames
-run
-wrdata offset.data {saved}
-.endc
-.end
-"""
-    deck.run_ngspice(text, "offset", info)
-    record = read_wrdata(os.path.join(info["dir"], "offset.data"))
+    record = deck.run_transient(text, "offset", info, line.time, deck.CALIBRATION_SAVED)
     if record["v(unknown)"].max() > vdd / 2:
         raise MeasureError("the trim logic drove an unknown output")
     cal_end = line.cycles[6 + CAL_CYCLES - 1][0]
     if record["v(done)"][record["time"].searchsorted(cal_end)] < 0.9 * vdd:
         raise MeasureError("done did not rise within the calibration window")
-    fast = deck.bits_to_code([record[f"v(code_fast{bit})"][-1] for bit in range(8, -1, -1)], vdd)
-    slow = deck.bits_to_code([record[f"v(code_slow{bit})"][-1] for bit in range(8, -1, -1)], vdd)
+    fast, slow = deck.stored_codes(record, vdd)
     print(f"code_fast = {fast[1] * (1 if fast[0] else -1)}")
     print(f"code_slow = {slow[1] * (1 if slow[0] else -1)}")
     print(f"raw_fast_mv = {raw_fast * 1e3:.4f}")

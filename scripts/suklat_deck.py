@@ -139,6 +139,36 @@ def run_ngspice(deck_text, name, info):
     return text
 
 
+CALIBRATION_SAVED = ("v(clk) v(q) v(qb) v(done) v(unknown) " + " ".join(
+    f"v(code_fast{bit}) v(code_slow{bit})" for bit in range(9)))
+
+
+def run_transient(text, name, info, stop, saved):
+    """Close a deck with one transient that writes the saved nodes, run it, read them back."""
+    from suklat_measure import read_wrdata
+    text += f"""
+.option method=gear
+.save {saved}
+.tran 10p {stop:.6e} 0 20p
+.control
+set wr_singlescale
+set wr_vecnames
+run
+wrdata {name}.data {saved}
+.endc
+.end
+"""
+    run_ngspice(text, name, info)
+    return read_wrdata(os.path.join(info["dir"], f"{name}.data"))
+
+
+def stored_codes(record, vdd):
+    """Codes on the logic's outputs at the end of a run, as (side, magnitude) each."""
+    fast = bits_to_code([record[f"v(code_fast{bit})"][-1] for bit in range(8, -1, -1)], vdd)
+    slow = bits_to_code([record[f"v(code_slow{bit})"][-1] for bit in range(8, -1, -1)], vdd)
+    return fast, slow
+
+
 def bits_to_code(values, vdd):
     """Sign-magnitude code from analog levels, most significant first."""
     bits = []

@@ -16,23 +16,25 @@ Suklat is an offset-trimmed sense-amplifier comparator for the baseband ADC of a
 
 ## Results
 
-Every figure below comes from the schematic with estimated wire loads (no layout is drawn yet), simulated with `signoff sim signoff/suklat.toml BENCH --corner typical` at the typical corner (tt, 1.20 V, 27 C, input common mode 0.85 V). A limit that is not met yet is listed in `signoff/pending`.
+Every figure below comes from the schematic with estimated wire loads (no layout is drawn yet) and none from the model, which is not built yet. The "typical" column comes from `signoff sim signoff/suklat.toml BENCH --corner typical`. The "worst" column comes from one whole `signoff run signoff/suklat.toml` over the typical, slow_cold (ss, 1.08 V, -20 C) and fast_hot (ff, 1.32 V, 85 C) corners, with each delay, trim and noise row also at -20, 27 and 85 C and each offset row over six fixed-seed mismatch samples a corner. A limit that is not met yet is listed in `signoff/pending`.
 
-| row | figure at typical | limit | status |
-|---|---|---|---|
-| function_typical (wrong or missing decisions) | 0 | 0 | met |
-| stored codes with 20 mV at the gates | fast 137 on side 0, slow 132 on side 1 | both over 100, sides differ | met |
-| range_change (2.5 mV decisions from the fourth cycle) | 1 wrong of 8 | 0 | open |
-| delay_fast at code zero | 0.68 ns | 0.7 ns | met at code zero only |
-| delay_fast at full code, 1 mV after 0.5 V | decision missed | 0.7 ns | open |
-| trim_range_fast | 37.0 mV | at least 30 mV | met |
-| noise_fast (estimate from .noise) | 0.26 mV rms | 1.0 mV rms | met |
-| power_fast | 0.668 mW | 1.0 mW | met |
-| power_slow | 0.238 mW | 0.25 mW | met |
-| kickback (stretch) | 2.52 mV | 2 mV | missed |
-| logic bench, reset test, transitions after done | 0, 0, 0 | 0 | met |
+| row | typical | worst | limit | status |
+|---|---|---|---|---|
+| function (wrong or missing decisions) | 0 | 0 | 0 | met |
+| stored codes with 20 mV at the gates, fast and slow | 132 and 132 | 112 (fast_hot) | over 100, sides differ | met |
+| range_change (2.5 mV decisions from the fourth cycle) | 0 | 1 (slow_cold) | 0 | open |
+| residual_offset_fast, residual_offset_slow | 0.35, 0.15 mV | 0.55, 0.25 mV | 1.5 mV | met |
+| raw_offset_fast, raw_offset_slow (quoted) | -4.9 to 2.4, -4.5 to 1.5 mV | -7.9 to 2.6, -7.2 to 2.0 mV | none | quoted |
+| trim_range_fast, trim_range_slow | 37.0, 38.9 mV | 32.9, 32.6 mV | at least 30 mV | met |
+| delay_fast at code zero | 0.68 ns | 1.13 ns (slow_cold) | 0.7 ns | open |
+| delay_slow at code zero | 0.66 ns | 1.14 ns (slow_cold) | 1.5 ns | met at code zero |
+| delay_fast, delay_slow at full code, 1 mV after 0.5 V | decision missed | decision missed | 0.7, 1.5 ns | open |
+| noise_fast (estimate from .noise) | 0.26 mV rms | 0.36 mV rms | 1.0 mV rms | met |
+| power_fast, power_slow | 0.654, 0.238 mW | typical only | 1.0, 0.25 mW | met |
+| kickback (stretch) | 2.5 mV | 4.0 mV (fast_hot) | 2 mV | missed |
+| logic bench, reset test, transitions after done | 0, 0, 0 | RTL, one run | 0 | met |
 
-The figures of the other rows, the other corners and the mismatch samples are in `build/signoff/suklat/report.json` after a run, and the open items in `signoff/pending`.
+The datasheet in `doc/datasheet.rst` describes operation and the open limits. After a run, every figure is in `build/signoff/suklat/report.json`.
 
 ## Set-up and use
 
