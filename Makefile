@@ -5,7 +5,7 @@ LOGIC_SOURCES := rtl/suklat_trim.sv
 COSIM := build/cosim/suklat_trim.vvp
 CONFIGS := $(wildcard signoff/*.toml)
 
-.PHONY: all sim logic test pytest signoff pending clean
+.PHONY: all setup sim logic test pytest signoff pending clean
 
 LOGIC_TB := build/logic/suklat_trim_tb.vvp
 
@@ -30,12 +30,16 @@ $(LOGIC_TB): benches/logic/suklat_trim_tb.sv $(LOGIC_SOURCES)
 logic: $(LOGIC_TB)
 	vvp -n $(LOGIC_TB)
 
+# install the Python packages of the benches and tests
+setup:
+	python3 -m pip install -q --disable-pip-version-check numpy scipy pytest
+
 # run the whole comparator at typical: calibration and decisions
-sim: all
+sim: setup all
 	signoff sim signoff/suklat.toml function --corner typical
 
 # run the measurement tests
-pytest:
+pytest: setup
 	python3 -m pytest -q tests
 
 # run every sign-off configuration and print the open items
@@ -49,7 +53,7 @@ signoff: all
 pending:
 	@echo "== signoff/pending"; cat signoff/pending
 
-test: pytest signoff pending
+test: setup all pytest signoff pending
 
 clean:
 	rm -rf build

@@ -54,6 +54,12 @@ Pattern input that ramped
 Reset test without an edge
    The logic testbench started with rst_n already low, so no falling edge reached the asynchronous reset and the outputs stayed unknown until the first clock edge. The test now drives rst_n high and then low, which is the case that the reset has to handle.
 
+Edge cases of the control pins
+   ``function_edge_early``, ``function_edge_on`` and ``function_edge_late`` put the rst_n, cal and slow edges 1 ps before, on, and 1 ps after the 50% point of a clock edge. Each was run once at typical with ``signoff sim``: no unknown output, done rose, the codes were 132 and 132 as in the plain run, and no decision was wrong.
+
+Wait before each vote
+   ``dac_settling`` was run once at slow_cold with ``signoff sim``. It steps the code 0, 128, 64, 96 on side 1 at 125 MHz with the inputs shorted and reads the preamp output difference just before each clock edge, in LSB of the 0 to 128 step; it does not bisect the threshold on each cycle. The first edge comes 3.9 ns after the step, half a cycle earlier than in the logic. The error falls under 0.3 LSB from the third edge in the fast range (0.20 LSB) and from the fourth in the slow range (0.12 LSB), so the wait of 4 cycles holds at that corner.
+
 Simulation time
    The function bench took 7 min 39 s at typical with reltol 1e-4 and a 10 ps step, and 4 min 3 s with the default reltol and a 20 ps step. Both gave the same codes and the same decisions, so the command benches use the faster setting.
 
