@@ -19,7 +19,7 @@ Preamplifier and latch
 ----------------------
 
 Offset that followed the stored decision
-   The function bench at typical decided 5 mV wrongly right after every 400 mV input of the other sign, in both ranges. Probing the latch showed the losing node regenerating towards the old decision while the pair's drains already favoured the new one. The NAND latch loaded lp and ln through stacked nMOS whose source nodes float or not according to the stored state, so the load on the regenerating nodes followed the previous decision. The decision detector for the equaliser added a second unequal load (lp on the top device of its stack, ln on the bottom). The output latch now buffers lp and ln with two inverters each, whose first stage trips low, and the NAND latch and the detector hang on the buffered nodes.
+   The first calibrations stored exactly 128 in both ranges, and the function bench at typical decided 5 mV wrongly right after every 400 mV input of the other sign, in both ranges. Probing the latch showed the losing node regenerating towards the old decision while the pair's drains already favoured the new one. The NAND latch loaded lp and ln through stacked nMOS whose source nodes float or not according to the stored state, so the load on the regenerating nodes followed the previous decision. The decision detector for the equaliser added a second unequal load (lp on the top device of its stack, ln on the bottom). The output latch now buffers lp and ln with two inverters each, and the NAND latch and the detector hang on the buffered nodes. The raw threshold at code zero went from +2.26 mV to +0.03 mV, and the codes from 128 and 128 to 137 and 132.
 
 Precharge residue
    With 0.6 um precharge devices, the latch's pair drains were 3.3 mV apart at the next clock edge after a 400 mV decision (typical, 500 MHz). They are now 1.2 um.
@@ -37,7 +37,7 @@ Dump far from the summing node
    A diode-connected nMOS dump sat about 375 mV below the summing node, which kicked vdac by about 12 mV on every bit change and left a 3.4% error 16 ns later. The dump is now held at the summing node by a small tracking loop.
 
 Settling against the wait
-   ``block_dac`` settles to 0.3% in 18 to 33 ns with a 16-unit bench diode, against 16 ns for a wait of two cycles at 125 MHz. The first calibrations at W = 2 stored exactly 128 in both ranges. The wait was raised to 4 cycles. The bias block's diodes are 100 and 61 units, which settle faster than the bench's.
+   ``block_dac`` settles to 0.3% in 18 to 33 ns with a 16-unit bench diode, against 16 ns for a wait of two cycles at 125 MHz, so the wait was raised to 4 cycles. The bias block's diodes (75 and 61 units) are stiffer than the bench's; see the settling run below.
 
 Range change at 500 MHz
    The function bench at typical missed 2.5 mV decisions on the fourth cycle after a slow-to-fast change. A bench with the codes stepped by sources showed vtail 12.8 mV short of its fast value 6 ns after the change, against 0.1 mV for vdac. The fast tail replica carried 4.75 uA (1:64). It now carries 12 uA (1:25), which leaves 1.0 mV on vtail at 6 ns, and the fast DAC diode was cut from 100 to 75 units (40 to 30 uA) to pay for it in the slow range. One 2.5 mV decision is still missed at slow_cold.
@@ -61,7 +61,10 @@ Wait before each vote
    ``dac_settling`` was run once at slow_cold with ``signoff sim``. It steps the code 0, 128, 64, 96 on side 1 at 125 MHz with the inputs shorted and reads the preamp output difference just before each clock edge, in LSB of the 0 to 128 step; it does not bisect the threshold on each cycle. The first edge comes 3.9 ns after the step, half a cycle earlier than in the logic. The error falls under 0.3 LSB from the third edge in the fast range (0.20 LSB) and from the fourth in the slow range (0.12 LSB), so the wait of 4 cycles holds at that corner.
 
 Simulation time
-   The function bench took 7 min 39 s at typical with reltol 1e-4 and a 10 ps step, and 4 min 3 s with the default reltol and a 20 ps step. Both gave the same codes and the same decisions, so the command benches use the faster setting.
+   The function bench took 7 min 39 s at typical with reltol 1e-4 and a 10 ps step, and 4 min 3 s with the default reltol and a 20 ps step. Both gave the same codes and the same decisions, so the command benches use the faster setting. The bisections of the delay and trim benches run one and a half clock periods each, since every decision is read from a settled operating point.
+
+CI time
+   The whole ``.ci/run`` took 1406 s (23.4 min) on 8 cores, in a clean clone with an empty HOME: 1315 s of ``signoff run`` rows, 84 s for the planted fault, and the rest in set-up, builds and tests.
 
 Limits not met
 --------------
