@@ -60,6 +60,9 @@ Edge cases of the control pins
 Wait before each vote
    ``dac_settling`` was run once at slow_cold with ``signoff sim``. It steps the code 0, 128, 64, 96 on side 1 at 125 MHz with the inputs shorted and reads the preamp output difference just before each clock edge, in LSB of the 0 to 128 step; it does not bisect the threshold on each cycle. The first edge comes 3.9 ns after the step, half a cycle earlier than in the logic. The error falls under 0.3 LSB from the third edge in the fast range (0.20 LSB) and from the fourth in the slow range (0.12 LSB), so the wait of 4 cycles holds at that corner.
 
+Calibration at 500 MHz
+   ``offset_cal_500mhz`` repeats the offset bench with the calibration clock at 500 MHz instead of 125 MHz, on the same six mismatch samples at typical (``signoff sim signoff/suklat.toml offset_cal_500mhz --corner typical --samples 6``). The slow-range residual grows from 0.15 mV at worst to 1.65 mV, over the 1.5 mV limit, and the slow codes spread from -29..9 to -47..13 for the same raw offsets; the fast-range residual stays at 0.15 mV. A slow-range decision has not finished, and its outputs have not recovered from the latch's kick, within 1 ns, so the calibration must run at 125 MHz.
+
 Simulation time
    The function bench took 7 min 39 s at typical with reltol 1e-4 and a 10 ps step, and 4 min 3 s with the default reltol and a 20 ps step. Both gave the same codes and the same decisions, so the command benches use the faster setting. The bisections of the delay and trim benches run one and a half clock periods each, since every decision is read from a settled operating point.
 

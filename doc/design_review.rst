@@ -31,7 +31,7 @@ The plan was reviewed before design work by reading and hand calculation, and a 
      - At 500 MHz the slow range cannot resolve LSB-sized inputs and keeps part of the latch kick.
      - serious
      - Calibration runs with clk at 125 MHz.
-     - ``offset`` bench ramps the fast range at 500 MHz and the slow range at 125 MHz after a calibration at 125 MHz. The counter-case of a calibration at 500 MHz has not been run (listed).
+     - ``residual_offset_fast`` and ``residual_offset_slow``, calibrated at 125 MHz: 0.55 and 0.25 mV at worst. The counter-case ``offset_cal_500mhz``, run once at typical, gives 1.65 mV in the slow range.
    * - R5
      - With a slow bias, a range change leaves the DAC current short for several cycles, and a trim near code zero hides it.
      - serious

@@ -1,6 +1,7 @@
 #!/usr/bin/env python3
 """Suklat offset bench: raw and trimmed thresholds of one mismatch sample."""
 
+import argparse
 import os
 import sys
 
@@ -112,6 +113,11 @@ def residual(record, vdd, line, tag):
 
 
 def main():
+    parser = argparse.ArgumentParser()
+    parser.add_argument("--cal-period-ns", type=float, default=SLOW_PERIOD * 1e9,
+                        help="clock period during the calibration (the counter-case uses 2)")
+    args = parser.parse_args()
+    cal_period = args.cal_period_ns * 1e-9
     info = deck.corner()
     vdd = info["vdd"]
 
@@ -120,8 +126,10 @@ def main():
 
     # calibrate at 125 MHz, then ramp each range at its own clock
     line = deck.Timeline()
-    for _ in range(6 + CAL_CYCLES):
-        line.add(SLOW_PERIOD, 0.0, "cal")
+    for _ in range(6):
+        line.add(SLOW_PERIOD, 0.0, "reset")
+    for _ in range(CAL_CYCLES):
+        line.add(cal_period, 0.0, "cal")
     ramp = [(step - RAMP_HALF) * RAMP_STEP for step in range(2 * RAMP_HALF + 1)]
     for _ in range(SETTLE):
         line.add(FAST_PERIOD, -2e-3, "settle")
