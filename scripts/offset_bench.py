@@ -124,7 +124,7 @@ def main():
     raw_fast = raw_threshold(info, 0)
     raw_slow = raw_threshold(info, 1)
 
-    # calibrate at 125 MHz, then ramp each range at its own clock
+    # calibrate at the calibration clock (125 MHz unless told), then ramp each range at its own clock
     line = deck.Timeline()
     for _ in range(6):
         line.add(SLOW_PERIOD, 0.0, "reset")

@@ -3,6 +3,8 @@
 import os
 import subprocess
 
+from suklat_measure import read_wrdata
+
 ROOT = os.path.dirname(os.path.dirname(os.path.abspath(__file__)))
 EDGE = 50e-12
 VVP = os.path.join(ROOT, "build", "cosim", "suklat_trim.vvp")
@@ -145,7 +147,6 @@ CALIBRATION_SAVED = ("v(clk) v(q) v(qb) v(done) v(unknown) " + " ".join(
 
 def run_transient(text, name, info, stop, saved):
     """Close a deck with one transient that writes the saved nodes, run it, read them back."""
-    from suklat_measure import read_wrdata
     text += f"""
 .option method=gear
 .save {saved}
