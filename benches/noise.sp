@@ -9,17 +9,19 @@
 VINP srcp 0 dc {vcm+0.5m} ac 1
 VINN srcn 0 {vcm-0.5m}
 
-* replica of the latch input pair and tail, as in mid-integration
-* sizes follow suklat_latch; the drains are held at vdd/2 through noiseless loads
+* hold a second latch as in mid-integration
+* The latch cell itself, so the estimate follows its sizes. The tail is on and lp and ln are held
+* at 95% of vdd, where integration starts, through noiseless 100 ohm: the cross-coupled pMOS are
+* then off and the loads are too low for the cross-coupled pairs to regenerate. The inputs sit at
+* the preamp's output common mode.
 .param vocm=0.85
+VRCLK rclk 0 {vdd}
 VRIN rin 0 dc {vocm} ac 1
 VRREF rref 0 {vocm}
-VRMID rmid 0 {vdd/2}
-XRTAIL rtail vdd 0 0 sg13_lv_nmos w=3u l=0.13u ng=2 as=1.02p ad=0.57p ps=7.36u pd=3.76u
-XRINP rdp rin rtail 0 sg13_lv_nmos w=3u l=0.35u ng=2 as=1.02p ad=0.57p ps=7.36u pd=3.76u
-XRINN rdn rref rtail 0 sg13_lv_nmos w=3u l=0.35u ng=2 as=1.02p ad=0.57p ps=7.36u pd=3.76u
-RRP rdp rmid 1k noisy=0
-RRN rdn rmid 1k noisy=0
+VRMID rmid 0 {0.95*vdd}
+XRLATCH vdd 0 rclk rin rref rlp rln suklat_latch
+RRP rlp rmid 100 noisy=0
+RRN rln rmid 100 noisy=0
 
 .option method=gear reltol=1e-4
 .csparam vddc={vdd}
@@ -42,12 +44,12 @@ print integration_ps
 alterparam vocm = $&vocm_meas
 reset
 
-* take the preamp and the replica spectra
+* take the preamp and the latch spectra
 noise v(xdut.outp, xdut.outn) VINP dec 20 1meg 20g
 setplot noise1
 wrdata noise_preamp.data inoise_spectrum onoise_spectrum
 setplot const
-noise v(rdp, rdn) VRIN dec 20 1meg 20g
+noise v(rlp, rln) VRIN dec 20 1meg 20g
 setplot noise3
 wrdata noise_latch.data inoise_spectrum onoise_spectrum
 .endc

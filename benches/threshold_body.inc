@@ -33,7 +33,7 @@ VINN srcn 0 pwl(0 {vcm-(sel ? vth+big : vtest)/2}
 .option method=gear reltol=1e-4
 .csparam tclkc={tclk}
 .csparam vddc={vdd}
-.tran 2p {1.5*tclk} 0 {tstep}
+.tran 2p {3.5*tclk} 0 {tstep}
 
 .control
 set wr_singlescale
@@ -51,6 +51,10 @@ let lows[2] = -0.005
 let highs[2] = 0.1
 
 * find the threshold of each range and code by bisection, then run the pattern
+* Each trial holds the input for three evaluations and reads the third, so the threshold is
+* that of a running comparator, as the calibration sees it. The first evaluation after the
+* operating point differs by up to 1 mV at full code, because the latch's kicks and the
+* equaliser have not acted yet.
 let r = range_first
 while r <= range_last
   alterparam slowbit = $&r
@@ -62,8 +66,8 @@ while r <= range_last
     let tstepc = tstep_slow
   end
   alterparam tclk = $&tclkc
-  let tsample = 1.5*tclkc - 0.1n
-  let tstop = 1.5*tclkc
+  let tsample = 3.5*tclkc - 0.1n
+  let tstop = 3.5*tclkc
   let tpattern = 11*tclkc
   let k = 0
   while k < 3

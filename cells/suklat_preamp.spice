@@ -13,20 +13,28 @@ Xshort_n inp short inn vss sg13_lv_nmos w=8u l=0.13u ng=4 as=2.12p ad=1.52p ps=1
 Xshort_p inp short_b inn vdd sg13_lv_pmos w=72u l=0.13u ng=36 as=14.28p ad=13.68p ps=90.28u pd=85.68u
 
 * steer the tail current
-* 48u/0.3u is a compromise. A wider pair gains little more than gm/Id, because its output
-* resistance falls, and its drain capacitance slows recovery within a 1 ns reset. It keeps
-* gm at slow_cold within what a 100 uA DAC trims to 34 mV. Vgs plus tail Vds,sat is 0.65 V there.
-Xin_p outn inp tail vss sg13_lv_nmos w=48u l=0.3u ng=24 as=9.72p ad=9.12p ps=61.72u pd=57.12u
-Xin_n outp inn tail vss sg13_lv_nmos w=48u l=0.3u ng=24 as=9.72p ad=9.12p ps=61.72u pd=57.12u
-Xtail tail vtail vss vss sg13_lv_nmos w=32u l=0.4u ng=16 as=6.68p ad=6.08p ps=42.68u pd=38.08u
+* 32u/0.3u, not wider: the latch's kick reaches the 200 ohm source through the pair's
+* gate-drain capacitance, and a wider pair gains little more than gm/Id. The trim DAC's
+* full scale follows this pair's gm.
+Xin_p outn inp tail vss sg13_lv_nmos w=32u l=0.3u ng=16 as=6.68p ad=6.08p ps=42.68u pd=38.08u
+Xin_n outp inn tail vss sg13_lv_nmos w=32u l=0.3u ng=16 as=6.68p ad=6.08p ps=42.68u pd=38.08u
+Xtail tail vtail ts vss sg13_lv_nmos w=32u l=0.4u ng=16 as=6.68p ad=6.08p ps=42.68u pd=38.08u
+
+* degenerate the tail in the slow range
+* vtail is the same in both ranges, so its 3 pF decoupling never has to move at a range change.
+* About 1.4 kohm in the source sets about 60 uA at typical; the current rises with temperature,
+* so the pair's transconductance varies less than its current.
+Xslow_inv_p slowb slow vdd vdd sg13_lv_pmos w=1u l=0.13u ng=1 as=0.34p ad=0.34p ps=2.68u pd=2.68u
+Xslow_inv_n slowb slow vss vss sg13_lv_nmos w=0.5u l=0.13u ng=1 as=0.17p ad=0.17p ps=1.68u pd=1.68u
+Xdegen ts vss vss rppd w=1u l=6.9u b=0
+Xfast ts slowb vss vss sg13_lv_nmos w=20u l=0.13u ng=10 as=4.4p ad=3.8p ps=28.4u pd=23.8u
 
 * load the outputs
-* The fast load is 2.08 kohm at typical, not 2.3 kohm, so the drop stays under 0.35 V at
-* slow_cold, where rppd is 9% higher and the tail runs slightly above 300 uA. The series
-* section raises it 3.6 times in the slow range. That follows the tail current ratio the
-* bias replica gives, rather than 4:1, so both ranges share one common mode.
-Xload_p outp mid_p vss rppd w=1u l=7.5u b=0
-Xload_n outn mid_n vss rppd w=1u l=7.5u b=0
+* The fast load, about 1.8 kohm at typical, keeps the outputs near 0.7 V at slow_cold with
+* the DAC at full scale, whose sink adds half its current to each load's drop; the latch is
+* slower below that. The series section raises it about four times in the slow range.
+Xload_p outp mid_p vss rppd w=1u l=6.5u b=0
+Xload_n outn mid_n vss rppd w=1u l=6.5u b=0
 Xseries_p mid_p vdd vss rppd w=1u l=21.1u b=0
 Xseries_n mid_n vdd vss rppd w=1u l=21.1u b=0
 
@@ -54,6 +62,8 @@ Xcap_n outn vss cap_cmim w=8u l=8u
 Cw_outp outp vss 4f
 Cw_outn outn vss 4f
 Cw_tail tail vss 3f
+Cw_ts ts vss 2f
+Cw_slowb slowb vss 1f
 Cw_mid_p mid_p vss 2f
 Cw_mid_n mid_n vss 2f
 Cw_short_b short_b vss 2f

@@ -1,47 +1,97 @@
 * Suklat bias block bench
+.option method=gear reltol=1e-4
+.param edge=50p
 
 * supplies and reference
-VDD vdd 0 {vdd}
+* vdd ramps from zero in the slow range, which then changes to fast at 2.0 us and back at 2.5 us
+VDD vdd 0 pwl(0 0 100n {vdd})
 IREF 0 iref 10u
 RREF iref 0 10meg
-VSLOW slow 0 pwl(0 0 200n 0 200.05n {vdd} 400n {vdd} 400.05n 0)
+VSLOW slow 0 pwl(0 0 100n {vdd} 2u {vdd} {2u+edge} 0 2.5u 0 {2.5u+edge} {vdd})
 
-XBIAS vdd 0 iref slow vtail vdac suklat_bias
+XBIAS vdd 0 iref slow vtail vbn suklat_bias
 
-* load with the preamp tail and the full DAC
-VTD td 0 0.3
+* load vtail with the preamp tail
+* The drain steps by 0.15 V at 3.1 us and back 1 ns later, as in an input overload.
+VTD td 0 pwl(0 0.3 3.1u 0.3 {3.1u+edge} 0.45 3.101u 0.45 {3.101u+edge} 0.3)
 XTAIL td vtail 0 0 sg13_lv_nmos w=32u l=0.4u ng=16 as=6.68p ad=6.08p ps=42.68u pd=38.08u
-VDD2 dd 0 {vcm}
-XDAC dd vdac vdd vdd sg13_lv_pmos w=76.5u l=0.6u ng=255 as=14.58p ad=14.58p ps=174u pd=174u
 
-.csparam vddc={vdd}
-.tran 0.1n 600n 0 0.1n
+* hold a twin tail at vtail from before the kick
+* The twin sees the same drain step with an ideal gate, so the difference of the two drain
+* currents is the part that vtail's own movement causes.
+Ebuffer vsample 0 vtail 0 1
+Shold vsample vheld hold 0 sample_switch
+.model sample_switch sw vt=0.5 ron=1 roff=1e12
+Vhold hold 0 pwl(0 1 3.09u 1 {3.09u+edge} 0)
+Cheld vheld 0 1n
+Etwin vtwin 0 vheld 0 1
+VTWIN twin 0 pwl(0 0.3 3.1u 0.3 {3.1u+edge} 0.45 3.101u 0.45 {3.101u+edge} 0.3)
+XTWIN twin vtwin 0 0 sg13_lv_nmos w=32u l=0.4u ng=16 as=6.68p ad=6.08p ps=42.68u pd=38.08u
+
+* load vbn with the 255 DAC units and the DAC's own four
+VDU du 0 0.2
+XUNITS du vbn 0 0 sg13_lv_nmos w=76.5u l=1u ng=255 as=14.58p ad=14.58p ps=174u pd=174u
+VDB db 0 0.2
+XDACBIAS db vbn 0 0 sg13_lv_nmos w=1.2u l=1u ng=4 as=0.318p ad=0.228p ps=3.92u pd=2.72u
+
+.save v(vtail) v(vbn) v(vheld) i(VDD) i(VTD) i(VTWIN) i(VDU)
+.tran 10p 3.3u 0 20p
 .control
+set num_threads=1
+echo "ramping vdd, changing range twice and kicking the tail"
 run
 let itail = -i(VTD)
-let idac = i(VDD2)
+let iunit = -i(VDU)/255
 let idd = -i(VDD)
-meas tran itail_fast avg itail from=150n to=200n
-meas tran itail_slow avg itail from=350n to=400n
-meas tran idac_fast avg idac from=150n to=200n
-meas tran idac_slow avg idac from=350n to=400n
-meas tran idd_fast avg idd from=150n to=200n
-meas tran idd_slow avg idd from=350n to=400n
-let itail_fast_ua = itail_fast*1e6
-let itail_slow_ua = itail_slow*1e6
-let idac_fast_ua = idac_fast*1e6
-let idac_slow_ua = idac_slow*1e6
-let bias_fast_ua = (idd_fast - idac_fast)*1e6
-let bias_slow_ua = (idd_slow - idac_slow)*1e6
-print itail_fast_ua itail_slow_ua idac_fast_ua idac_slow_ua bias_fast_ua bias_slow_ua
+
+* measure both ranges
+meas tran itail_fast avg itail from=2.4u to=2.5u
+meas tran iunit_fast avg iunit from=2.4u to=2.5u
+meas tran iunit_slow avg iunit from=2.9u to=3.0u
+meas tran idd_fast avg idd from=2.4u to=2.5u
+meas tran idd_slow avg idd from=2.9u to=3.0u
+let tail_ua = itail_fast*1e6
+let unit_fast_ua = iunit_fast*1e6
+let unit_slow_ua = iunit_slow*1e6
+let supply_fast_ua = idd_fast*1e6
+let supply_slow_ua = idd_slow*1e6
+print tail_ua unit_fast_ua unit_slow_ua supply_fast_ua supply_slow_ua
 
 * settle after each range change
-let errs = abs(idac/idac_slow - 1)
-let errf = abs(idac/idac_fast - 1)
-meas tran settle_to_slow when errs=0.02 fall=last from=200n to=400n
-meas tran settle_to_fast when errf=0.02 fall=last from=400n to=600n
-let dac_settle_slow_ns = (settle_to_slow - 200n)*1e9
-let dac_settle_fast_ns = (settle_to_fast - 400n)*1e9
-print dac_settle_slow_ns dac_settle_fast_ns
+let error_fast = abs(iunit/iunit_fast - 1)
+let error_slow = abs(iunit/iunit_slow - 1)
+meas tran settled_fast when error_fast=0.02 fall=last from=2u to=2.5u
+meas tran settled_slow when error_slow=0.02 fall=last from=2.5u to=3u
+let settle_to_fast_ns = (settled_fast - 2u)*1e9
+let settle_to_slow_ns = (settled_slow - 2.5u)*1e9
+print settle_to_fast_ns settle_to_slow_ns
+
+* hold vtail through both range changes
+meas tran vtail_range_max max v(vtail) from=2u to=3u
+meas tran vtail_range_min min v(vtail) from=2u to=3u
+let range_vtail_mv = (vtail_range_max - vtail_range_min)*1e3
+print range_vtail_mv
+
+* kick the tail's drain
+meas tran vtail_held find v(vheld) at=3.099u
+meas tran itail_held find itail at=3.099u
+let vtail_dev = abs(v(vtail) - vtail_held)
+let itail_dev = abs(itail - (-i(VTWIN)))
+meas tran vtail_kick max vtail_dev from=3.1u to=3.3u
+meas tran itail_kick max itail_dev from=3.1u to=3.3u
+let kick_vtail_mv = vtail_kick*1e3
+let kick_tail_pct = itail_kick/itail_held*100
+print kick_vtail_mv kick_tail_pct
+
+* power up
+meas tran vtail_final avg v(vtail) from=1.9u to=2u
+meas tran vbn_final avg v(vbn) from=1.9u to=2u
+let vtail_rise = v(vtail)/vtail_final - 0.99
+let vbn_rise = v(vbn)/vbn_final - 0.99
+meas tran vtail_up when vtail_rise=0 rise=1
+meas tran vbn_up when vbn_rise=0 rise=1
+let powerup_vtail_ns = vtail_up*1e9
+let powerup_vbn_ns = vbn_up*1e9
+print powerup_vtail_ns powerup_vbn_ns
 .endc
 .end

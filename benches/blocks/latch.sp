@@ -1,5 +1,4 @@
 * Suklat latch testbench
-.include /opt/pdk/ihp-sg13g2/libs.ref/sg13g2_stdcell/spice/sg13g2_stdcell.spice
 
 .param dv=6m alt=1 period=2n rout=2.3k
 .param vout={vdd-0.35}
@@ -20,11 +19,18 @@ Cn outn 0 20f
 
 Xlatch vdd 0 clk outp outn lp ln suklat_latch
 
-* load each output like the SR latch
-Xload_p1 yp1 lp vdd vdd 0 sg13g2_nand2_1
-Xload_p2 yp2 lp vdd vdd 0 sg13g2_nand2_1
-Xload_n1 yn1 ln vdd vdd 0 sg13g2_nand2_1
-Xload_n2 yn2 ln vdd vdd 0 sg13g2_nand2_1
+* load lp and ln with the output latch and its own loads
+XSR vdd 0 lp ln q qb eq suklat_srlatch
+XLQ1 lq1 q vdd 0 sg13g2_inv_1
+XLQ2 lq2 q vdd 0 sg13g2_inv_1
+XLQ3 lq3 q vdd 0 sg13g2_inv_1
+XLQ4 lq4 q vdd 0 sg13g2_inv_1
+XLB1 lb1 qb vdd 0 sg13g2_inv_1
+XLB2 lb2 qb vdd 0 sg13g2_inv_1
+XLB3 lb3 qb vdd 0 sg13g2_inv_1
+XLB4 lb4 qb vdd 0 sg13g2_inv_1
+CLQ q 0 10f
+CLB qb 0 10f
 Cwire_p lp 0 3f
 Cwire_n ln 0 3f
 

@@ -6,6 +6,7 @@
 Vdd vdd 0 {vdd}
 
 * replicate the tail bias
+* The slow range keeps the same gate voltage; the tail's degeneration sets its current.
 Ibias 0 vtail {ibias}
 Xdiode vtail vtail 0 0 sg13_lv_nmos w=1u l=0.4u ng=1 as=0.34p ad=0.34p ps=2.68u pd=2.68u
 
@@ -88,7 +89,6 @@ echo "rshort_ohm = $&rshort_ohm"
 echo "slow range"
 alterparam shorted=0
 alterparam vdiff=0
-alterparam ibias=2.34375u
 alterparam range=1
 alterparam period=8n
 reset
