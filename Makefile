@@ -4,8 +4,9 @@ STDCELL_V := $(PDK_ROOT)/ihp-sg13g2/libs.ref/sg13g2_stdcell/verilog
 LOGIC_SOURCES := rtl/suklat_trim.sv
 COSIM := build/cosim/suklat_trim.vvp
 CONFIGS := $(wildcard signoff/*.toml)
+JOBS := $(shell nproc)
 
-.PHONY: all setup sim logic test pytest signoff pending clean
+.PHONY: all setup sim logic test pytest signoff pending offset-20 crossings clean
 
 LOGIC_TB := build/logic/suklat_trim_tb.vvp
 
@@ -49,6 +50,27 @@ signoff: all
 	  echo "== signoff run $$config"; \
 	  signoff run $$config || status=1; \
 	done; exit $$status
+
+# run the offset bench on 20 mismatch samples at slow_cold and at fast_hot (outside CI)
+offset-20: setup all
+	signoff sim signoff/suklat.toml offset --corner slow_cold,fast_hot --samples 20 \
+	  -j $(JOBS) --out build/offset-20
+
+# run the delay and block benches once at the crossings of the ranges (outside CI)
+CROSS_BENCHES := delay_fast delay_slow block_bias block_preamp block_latch block_srlatch block_dac
+crossings: setup all
+	signoff sim benches/crossings.toml $(CROSS_BENCHES) --corner slow_cold --at temp=85 \
+	  -j $(JOBS) --out build/crossings/ss_1v08_85
+	signoff sim benches/crossings.toml $(CROSS_BENCHES) --corner fast_hot --at vdd=1.08 --at temp=85 \
+	  -j $(JOBS) --out build/crossings/ff_1v08_85
+	signoff sim benches/crossings.toml $(CROSS_BENCHES) --corner fast_hot --at temp=-20 \
+	  -j $(JOBS) --out build/crossings/ff_1v32_m20
+	signoff sim benches/crossings.toml $(CROSS_BENCHES) --corner slow_cold --at vcm=0.90 --at temp=-20 \
+	  -j $(JOBS) --out build/crossings/slow_cold_vcm_0v90
+	signoff sim benches/crossings.toml $(CROSS_BENCHES) --corner fast_hot --at vcm=0.80 --at temp=85 \
+	  -j $(JOBS) --out build/crossings/fast_hot_vcm_0v80
+	signoff sim benches/crossings.toml $(CROSS_BENCHES) --corner ss_res_bcs,ff_res_wcs \
+	  -j $(JOBS) --out build/crossings/res_cap
 
 pending:
 	@echo "== signoff/pending"; cat signoff/pending

@@ -7,6 +7,7 @@ import sys
 
 sys.path.insert(0, os.path.dirname(os.path.abspath(__file__)))
 import suklat_deck as deck  # noqa: E402
+import function_bench as fb  # noqa: E402
 from suklat_measure import MeasureError, decisions  # noqa: E402
 
 SLOW_PERIOD = 8e-9
@@ -26,15 +27,18 @@ def held_in_reset(vdd, slow):
     return "\n".join(lines) + "\n"
 
 
-def logic_and_controls(info, line, rst_events, cal_events, slow_events, logic):
+def logic_and_controls(info, line, rst_events, cal_events, slow_events, logic, added=(0.0, 0.0, 1.0)):
     """Fixture and stimulus shared by every deck of this bench.
 
     d_cosim serves one transient a process, so the bisection decks, which run
     many, hold the logic's reset outputs with sources instead. The transistors
     are the same in every deck and in the same order, so each draws the same
-    mismatch.
+    mismatch. added = (fast, slow, share) is an input difference that the gates
+    see in each range whether the short is on or off, as if it were the
+    comparator's own offset; it moves the raw threshold by minus its value.
     """
     vdd, vcm = info["vdd"], info["vcm"]
+    fast, slow, share = added
     return f"""{deck.header_lines(info)}
 {deck.fixture(vdd, line.clock_pwl(vdd))}
 {logic}
@@ -43,12 +47,13 @@ VCAL cal 0 {deck.step_pwl(cal_events, 0.0)}
 VSLOW slow 0 {deck.step_pwl(slow_events, 0.0)}
 VPAT pattern 0 {line.input_pwl(0.0)}
 VSHIFT shift 0 0
-BSRCP srcp 0 V = {vcm} + v(pattern)/2 + v(shift)/2
-BSRCN srcn 0 V = {vcm} - v(pattern)/2 - v(shift)/2
+BADD added 0 V = ({fast:.6g} + ({slow:.6g} - {fast:.6g})*v(slow_a)/{vdd}) * (1 + v(short)/{vdd}*{1 / share - 1:.6g})
+BSRCP srcp 0 V = {vcm} + v(pattern)/2 + v(shift)/2 + v(added)/2
+BSRCN srcn 0 V = {vcm} - v(pattern)/2 - v(shift)/2 - v(added)/2
 """
 
 
-def raw_threshold(info, slow):
+def raw_threshold(info, slow, added=(0.0, 0.0, 1.0)):
     """Threshold with the logic held in reset, by bisection of a dc input."""
     vdd = info["vdd"]
     period = SLOW_PERIOD if slow else FAST_PERIOD
@@ -56,7 +61,7 @@ def raw_threshold(info, slow):
     line.add(period, 0.0)
     line.add(period, 0.0)
     text = f"""* Suklat raw threshold
-{logic_and_controls(info, line, [], [], [(0.1e-9, vdd * slow)], held_in_reset(vdd, slow))}"""
+{logic_and_controls(info, line, [], [], [(0.1e-9, vdd * slow)], held_in_reset(vdd, slow), added)}"""
     tsample = 1.5 * period - 0.1e-9
     text += f"""
 .option method=gear
@@ -84,7 +89,8 @@ echo "raw_threshold = $&vth"
 .endc
 .end
 """
-    log = deck.run_ngspice(text, f"raw_{'slow' if slow else 'fast'}", info)
+    moved = "_moved" if added[:2] != (0.0, 0.0) else ""
+    log = deck.run_ngspice(text, f"raw_{'slow' if slow else 'fast'}{moved}", info)
     for row in log.splitlines():
         if row.startswith("raw_threshold = "):
             return float(row.split("=")[1])
@@ -116,6 +122,10 @@ def main():
     parser = argparse.ArgumentParser()
     parser.add_argument("--cal-period-ns", type=float, default=SLOW_PERIOD * 1e9,
                         help="clock period during the calibration (the counter-case uses 2)")
+    parser.add_argument("--fast-ramp-period-ns", type=float, default=FAST_PERIOD * 1e9,
+                        help="clock period of the fast-range ramp (a residual analysis uses 8)")
+    parser.add_argument("--raw-mv", type=float, default=None,
+                        help="add an input difference that puts each range's raw threshold here")
     args = parser.parse_args()
     cal_period = args.cal_period_ns * 1e-9
     info = deck.corner()
@@ -123,6 +133,15 @@ def main():
 
     raw_fast = raw_threshold(info, 0)
     raw_slow = raw_threshold(info, 1)
+    added = (0.0, 0.0, 1.0)
+    if args.raw_mv is not None:
+        # move each raw threshold to the target, then measure it again
+        target = args.raw_mv * 1e-3
+        added = (raw_fast - target, raw_slow - target, fb.attenuation(info))
+        print(f"added_fast_mv = {added[0] * 1e3:.4f}")
+        print(f"added_slow_mv = {added[1] * 1e3:.4f}")
+        raw_fast = raw_threshold(info, 0, added)
+        raw_slow = raw_threshold(info, 1, added)
 
     # calibrate at the calibration clock (125 MHz unless told), then ramp each range at its own clock
     line = deck.Timeline()
@@ -131,10 +150,11 @@ def main():
     for _ in range(CAL_CYCLES):
         line.add(cal_period, 0.0, "cal")
     ramp = [(step - RAMP_HALF) * RAMP_STEP for step in range(2 * RAMP_HALF + 1)]
+    fast_period = args.fast_ramp_period_ns * 1e-9
     for _ in range(SETTLE):
-        line.add(FAST_PERIOD, -2e-3, "settle")
+        line.add(fast_period, -2e-3, "settle")
     for value in ramp:
-        line.add(FAST_PERIOD, value, "fast")
+        line.add(fast_period, value, "fast")
     slow_at = line.time + 0.5e-9
     for _ in range(SETTLE):
         line.add(SLOW_PERIOD, -2e-3, "settle")
@@ -143,7 +163,7 @@ def main():
     rst = [(18e-9, vdd)]
     cal = [(50e-9, vdd), (50e-9 + 3 * SLOW_PERIOD, 0.0)]
     text = "* Suklat calibration and residual offset\n" + logic_and_controls(
-        info, line, rst, cal, [(slow_at, vdd)], deck.cosim_logic(vdd))
+        info, line, rst, cal, [(slow_at, vdd)], deck.cosim_logic(vdd), added)
     record = deck.run_transient(text, "offset", info, line.time, deck.CALIBRATION_SAVED)
     if record["v(unknown)"].max() > vdd / 2:
         raise MeasureError("the trim logic drove an unknown output")
