@@ -87,7 +87,7 @@ while r <= range_last
     let lo = lows[k]
     let hi = highs[k]
     let n = 0
-    while n < 11
+    while n < nbisect
       let mid = (lo + hi)/2
       alterparam vtest = $&mid
       reset

@@ -1,7 +1,7 @@
 Design notes
 ============
 
-Each entry is a failure met while the comparator was brought up, with its cause and the fix. Figures come from ``signoff sim`` runs of the schematic (with estimated wire loads) at the corner named; none comes from an extracted layout.
+Each entry is a failure met while the comparator was brought up, with its cause and the fix. Figures come from ``signoff sim`` runs of the schematic (with estimated wire loads) at the corner named; none comes from an extracted layout. The first part covers the circuit as it first landed; the second, the faster circuit that replaced its latch clocking, output latch, DAC and tail bias (reviewed in ``doc/design_review.rst``, S1 to S19). Entries of the first part that name a pMOS DAC, a dump loop or a clock buffer describe that earlier circuit.
 
 Bias
 ----
@@ -64,22 +64,73 @@ Calibration at 500 MHz
    ``offset_cal_500mhz`` repeats the offset bench with the calibration clock at 500 MHz instead of 125 MHz, on the same six mismatch samples at typical (``signoff sim signoff/suklat.toml offset_cal_500mhz --corner typical --samples 6``). The slow-range residual grows from 0.15 mV at worst to 1.65 mV, over the 1.5 mV limit, and the slow codes spread from -29..9 to -47..13 for the same raw offsets; the fast-range residual stays at 0.15 mV. A slow-range decision has not finished, and its outputs have not recovered from the latch's kick, within 1 ns, so the calibration must run at 125 MHz.
 
 Simulation time
-   The function bench took 7 min 39 s at typical with reltol 1e-4 and a 10 ps step, and 4 min 3 s with the default reltol and a 20 ps step. Both gave the same codes and the same decisions, so the command benches use the faster setting. The bisections of the delay and trim benches run one and a half clock periods each, since every decision is read from a settled operating point.
+   The function bench took 7 min 39 s at typical with reltol 1e-4 and a 10 ps step, and 4 min 3 s with the default reltol and a 20 ps step. Both gave the same codes and the same decisions, so the command benches use the faster setting. The bisections of the delay and trim benches first ran one and a half clock periods each, reading the first decision after the operating point; they now run three and a half, reading the third (see the threshold of the first evaluation below), which more than doubled their time. The trim bench bisects 9 times instead of 11, which leaves 0.2 mV of the full-code window and read 39.88 against 39.82 mV for the fast range at typical, 27 C. A maximum step of 40 ps in place of 20 ps cut the offset bench by about a quarter but moved one stored code and two residuals by 0.1 to 0.2 mV on the six samples at typical, so the command benches keep 20 ps.
 
 CI time
    The whole ``.ci/run`` took 1406 s (23.4 min) on 8 cores, in a clean clone with an empty HOME: 1315 s of ``signoff run`` rows, 84 s for the planted fault, and the rest in set-up, builds and tests.
 
-Limits not met
---------------
+Faster comparator
+-----------------
+
+Clock buffer and five stages
+   On the first circuit, delay_fast at slow_cold took 1.13 ns at code zero: 110 ps in the latch's two-inverter clock buffer and 680 ps in the output latch, whose path from lp to the later output crossed five gate stages (input inverter, NAND, NAND, and two output inverters). The latch tail is now driven from the clk pin, and the NAND SR latch is driven by lp and ln themselves, with a pull-down on each output gated by the inverted opposite input, so the first output moves one stage after lp or ln falls.
+
+Common dip at mid-supply
+   With a 3u tail switch and a 3u pair, lp and ln both fell through vdd/2 before they split by 50 mV (337 and 432 ps at slow_cold), and the cross-coupled pairs started near their threshold. A 32u tail, a 24u pair and 8u cross-coupled nMOS cut the time constant in ``block_latch`` at slow_cold from 100 to 47 ps; the block now takes 278 ps at 6 mV and draws 123 uA on average, against 397 ps and 59 uA before.
+
+Equaliser gated by the clock
+   Gating eq with clk, so that it ends exactly at the next rising edge, left 8 mV of the previous 0.5 V decision on the preamplifier outputs at the edge, because the equaliser then acts only during the decided part of the evaluation phase. eq is now OR(lpb, lnb), taken through a NOR and an inverter; it rises once the latch has decided and falls when lp and ln are precharged again, 0.3 to 0.5 ns into the reset phase.
+
+Output latch that remembered its state
+   Driving the NAND latch directly from lp and ln put its pull-up pMOS on lp and ln, and the channel of the one that is on depends on the stored state, so the threshold followed the last decision by up to 1.4 mV and a constant 0.5 mV input toggled (review S10). A first balance with 2u capacitors against 6u pull-ups did not track the corner: at fast_hot the comparator kept its last decision against 2.5 mV and every 1 mV decision of ``delay_fast`` failed (S11). A twin pull-up to vdd balanced better but fought its copy's inverter for the whole evaluation and raised power_slow to 0.66 mW at typical, so it was dropped. The pull-ups are now 3u, and each input carries a 1u pMOS capacitor whose channel exists in the other stored state. The ``memory`` bench (threshold after +10 mV against after -10 mV) reads 0.19, 0.33 and 0.50 mV at typical, slow_cold and fast_hot.
+
+Series resistors at the latch inputs
+   500 ohm between each preamp output and the latch gates halved the kick at the input but cost 40 ps at full code at slow_cold, where the delay had no room, so they were not kept (S8, S17).
+
+Preamp cascode against the kick
+   A cascode on the preamplifier's pair cut the kickback to 1.4 mV at typical, but left the pair 0.06 V of drain-source voltage at ss, 1.08 V and vcm 0.90 V, where a 1 mV decision failed. It was not kept; kickback stays a missed stretch row (S8).
+
+pMOS DAC at overload
+   A 0.5 V input leaves the preamp output that the pMOS DAC feeds with no pair current, so the output rose to vdd and the units' channel charge moved vdac by 20 to 36 mV for several cycles; every 1 mV decision after 0.5 V of the other sign failed at full code. No clamp fits, because in normal operation the output sits within 0.2 V of vdd (S1). The DAC is now a set of nMOS unit sinks behind two identical cascodes on switched ports, which the resistor loads always supply.
+
+Dump loop with no operating point
+   The dump-tracking loop of the first DAC had no operating point in the nMOS design: at full code the dump carries nothing, and at code zero the summing node sits 0.36 to 0.46 V up. The loop was removed; the sum-versus-dump drain error in ``block_dac`` is under 0.03 LSB at the major transitions, and the dump has its own one-unit bleed so that it does not float at full code (S3).
+
+Cascode bias from a diode stack
+   In a draft of the changed plan, an output clamp biased from a diode stack put the clamp level below the DAC cascode's source at ss, 1.08 V and -20 C (S7). vcn now comes from a two-unit mirror into a stack of seven short nMOS inside the DAC, with 0.45 pF on vcn, and there is no clamp.
+
+Tail gate kicked by the overload
+   A 0.5 V overload lifts the preamp's common-source node by about 0.14 V, which kicked the tail gate by 6 to 8 mV through the tail's gate-drain capacitance, so the tail current stayed 5% low for more than a cycle and the full-code threshold moved by 1 to 1.7 mV (S2). vtail now carries 3 pF and is the same in both ranges; ``block_bias`` reads a kick of 0.73 mV on vtail (ss, 1.08 V, 85 C, bcs resistors).
+
+Slow range by switched degeneration
+   The first circuit switched the tail gate between two replicas; with 3 pF on vtail a range change would have had to move that capacitor. The slow range now lowers the tail current with a 1u/6.9u rppd resistor in the tail's source, bypassed by a 20u nMOS in the fast range. This also raises the slow range's transconductance per unit of current, so the slow DAC units are a third of the fast ones (0.11 against 0.33 uA). At ss, 85 C and vcm 0.90 V an earlier sizing left the slow pair 55 mV of drain-source voltage and a gain of 1.3 at full code, and 1 mV decisions failed (S6); the slow tail cut and the smaller slow units lift the slow common mode.
+
+Fast DAC bias too weak
+   A bias budget of 35 uA left the fast DAC diode too weak: vbn was 11% short 7 ns after a slow-to-fast change (S12). The fast diode now takes 33 uA through a cascode, the select switches are 16u (4u took 6.1 ns to settle into the fast range at slow_cold), and the bias takes 45.7 uA in all at typical.
+
+Threshold of the first evaluation
+   At ff, 1.08 V, 85 C and full code, the delay bench's bisection read the threshold on the first evaluation after the operating point, which lies about 1 mV from that of the running comparator, because the latch's kicks and the equaliser have not acted yet; the 1 mV inputs of the pattern then fell on the wrong side (S16). The delay and trim benches now hold each trial for three evaluations and read the third.
+
+Noise bench replica
+   The noise bench copied the latch's sizes into a hand-written replica, which a resized latch would have left behind (review L7). It now holds a second instance of ``suklat_latch`` with clk high and lp and ln held at 95% of vdd through noiseless 100 ohm sources, where integration starts.
+
+Calibration near zero
+   ``case_cal_near_zero_above`` and ``case_cal_near_zero_below`` run the offset bench with an input difference added in each range, at the gates during calibration and at the pins after it, which moves the raw threshold at code zero to +0.08 or -0.08 mV (under one LSB, about 0.15 mV). They were run once at typical without mismatch (``signoff sim signoff/suklat.toml case_cal_near_zero_above case_cal_near_zero_below --corner typical``). The raw bisection resolves 0.1 mV, so the thresholds read +0.05 mV in both ranges for the first case and -0.05 (fast) and -0.15 mV (slow) for the second. The stored codes were 0 and 0, then -1 and 0; the residuals were 0.05 and 0.05 mV, then 0.05 and 0.15 mV. A threshold within one LSB of zero is left within one LSB, on either side, in both ranges.
+
+Residual in the fast range
+   The offset bench calibrates at 125 MHz and reads the fast range's residual with a 500 MHz ramp. On the six samples at fast_hot the residual reads 0.05 to 1.15 mV (``signoff sim signoff/suklat.toml offset --corner fast_hot --samples 6``). ``offset_ramp_125mhz`` repeats the same samples with the fast-range ramp at 125 MHz, with the same stored codes (``signoff sim signoff/suklat.toml offset_ramp_125mhz --corner fast_hot --samples 6``): 0.05 to 0.45 mV. Sample by sample the 500 MHz residual is 0, 0.1, 0.1, 0.7, 0.7 and 0.8 mV larger, the largest at codes 23, 12 and -7. So up to 0.8 mV of the fast residual comes from the difference between the clock of the calibration and that of the decisions. Two causes fit and were not separated by a run: at 500 MHz the preamp outputs have a quarter of the time to recover from the previous decision and the latch's kick, and a slow ramp repeats the same decision, which the memory bench shows moves the threshold by up to 0.5 mV at fast_hot. The rest, up to 0.45 mV, is the search's quantisation (one LSB) plus the same effect at 125 MHz. The slow range decides at the calibration's own clock, and its residual stays at 0.35 mV or less at every corner.
 
 Delay rows
-   Both delay rows are open (``signoff/pending``). Each attempt is recorded here with the run that measured it.
+----------
 
-   1. Output latch sized for its load (2.4u NAND pMOS, 2u nMOS): the latch alone took 163 ps at typical and 243 ps at slow_cold from lp to q in ``block_srlatch``, against 140 ps budgeted for it and the output stage.
-   2. Output latch inputs buffered (needed against the stored-state offset above), first inverter tripping just below mid-supply, output inverters doubled: delay_fast at code zero went from 0.72 to 0.68 ns at typical (``signoff sim ... delay_fast --corner typical``). The whole run gives 0.45 to 0.72 ns at typical and fast_hot and 1.13 ns at slow_cold, where the latch's regeneration time constant (102 ps in ``block_latch``) and the common dip of lp and ln before regeneration dominate.
-   3. Slow-range load raised from 7.8 to 11 kohm in a scratch copy, to give the DAC more headroom at full code: after a 0.5 V overload the preamplifier's output difference still drifted by about 20 mV through the following 4 ns reset phase, so the change was not kept. The threshold at that load was not measured.
+The delay rows were open on the first circuit; each attempt is recorded here with the run that measured it.
 
-   At full code of either side, a 1 mV input after 0.5 V of the opposite sign is decided wrongly at every corner, in both ranges. At full code the DAC side of the preamplifier rests within about 0.2 V of the supply in the fast range and 0.13 V in the slow range, where the units are in triode. A 0.5 V input drives that side to the supply, the units lose their current, vdac is kicked through their gate-drain capacitance (about 20 mV) and the summing node and dump loop take longer than a cycle to return. At code zero the same pattern is decided right at every corner. Meeting the rows needs headroom for the DAC at full code, or a preamplifier that limits its swing, and a faster latch at slow_cold.
+1. Output latch sized for its load (2.4u NAND pMOS, 2u nMOS): the latch alone took 163 ps at typical and 243 ps at slow_cold from lp to q in ``block_srlatch``, against 140 ps budgeted for it and the output stage.
+2. Output latch inputs buffered (needed against the stored-state offset above), first inverter tripping just below mid-supply, output inverters doubled: delay_fast at code zero went from 0.72 to 0.68 ns at typical (``signoff sim ... delay_fast --corner typical``). The whole run gave 0.45 to 0.72 ns at typical and fast_hot and 1.13 ns at slow_cold, where the latch's regeneration time constant (102 ps in ``block_latch``) and the common dip of lp and ln before regeneration dominated.
+3. Slow-range load raised from 7.8 to 11 kohm in a scratch copy, to give the pMOS DAC more headroom at full code: after a 0.5 V overload the preamplifier's output difference still drifted by about 20 mV through the following 4 ns reset phase, so the change was not kept. The threshold at that load was not measured.
+4. The faster circuit above (pin-clocked latch, NAND latch on lp and ln, cascoded nMOS DAC, degenerated slow tail). ``signoff sim signoff/suklat.toml delay_fast delay_slow --corner typical,slow_cold,fast_hot`` on the schematic, each at -20, 27 and 85 C, at code zero and at full code of either side, every 1 mV input after 0.5 V of the other sign: no wrong decision; delay_fast 0.20 to 0.54 ns (worst 0.541 ns at slow_cold, -20 C, full code, side 0) and delay_slow 0.20 to 0.53 ns (worst 0.526 ns at slow_cold, 85 C). Both rows are met on the schematic; the 0.55 ns target for delay_fast at slow_cold, which leaves 0.15 ns for extraction, is met with 9 ps to spare. No layout is drawn yet, so no extracted figure exists.
 
 Stretch row: kickback
-   The kickback bench reads 2.5 mV at typical and 4.0 mV at fast_hot against 2 mV. The latch input pair is small next to the preamp output node, so each clock edge kicks the outputs by 70 to 180 mV, and part of that reaches the inputs through the pair's gate-drain capacitance.
+---------------------
+
+On the first circuit the kickback bench read 2.5 mV at typical and 4.0 mV at fast_hot against 2 mV. The faster circuit reads 17.7, 11.6 and 23.9 mV at typical, slow_cold and fast_hot (same run as the delay rows): the 24u latch pair, clocked from the pin with a 32u tail, kicks the preamp outputs far harder, and part of that reaches the inputs through the preamp pair's gate-drain capacitance. Series resistors at the latch inputs and a preamp cascode both helped and both failed other rows (see above), so the stretch row stays missed.

@@ -1,40 +1,42 @@
 # Suklat
 
-Suklat is an offset-trimmed sense-amplifier comparator for the baseband ADC of a 2.4 GHz receiver, on IHP SG13G2 with sg13_lv devices. A resistor-loaded nMOS preamplifier drives a StrongARM latch, whose decision a NAND SR latch holds for the whole cycle. An 8-bit binary-weighted pMOS current DAC injects its current into one preamplifier output and so cancels the input offset. A successive-approximation trim logic in SystemVerilog finds one code per range when calibrate is pulsed, and then stops its own clock. The fast range runs at 500 MS/s and the slow range at 125 MS/s with a quarter of the preamplifier current.
+Suklat is an offset-trimmed sense-amplifier comparator for the baseband ADC of a 2.4 GHz receiver, on IHP SG13G2 with sg13_lv devices. A resistor-loaded nMOS preamplifier drives a StrongARM latch clocked straight from the clock pin, and a NAND SR latch driven by the latch's own outputs holds the decision for the whole cycle. An 8-bit binary-weighted current DAC of nMOS unit sinks, behind two identical cascodes, draws its current from one preamplifier output and so cancels the input offset. A successive-approximation trim logic in SystemVerilog finds one code per range when calibrate is pulsed, and then stops its own clock. The fast range runs at 500 MS/s; the slow range runs at 125 MS/s with the preamplifier's tail degenerated to about a sixth of its current.
 
 ```
  inp --+--------------+
-       | short (cal)  |  preamp          latch           srlatch
- inn --+--------------+--[pair]--outp--[StrongARM]--lp--[buffers, NAND SR]--q
-                              \--outn--[         ]--ln--[                 ]--qb
-                 eq (decided) <-------------------------------------------+
- iref --> [bias: cascode mirrors] --vtail--> preamp tail
- slow_a ->[both ranges always on] --vdac---> [trim DAC, 8 bit] --side--> outp or outn
+       | short (cal)  |  preamp          latch (clk pin)   srlatch
+ inn --+--------------+--[pair]--outp--[StrongARM]--lp--[NAND SR on lp, ln]--q
+                              \--outn--[         ]--ln--[                  ]--qb
+                 eq (decided) <--------------------------------------------+
+ iref --> [bias: cascode mirrors] --vtail (3 pF)--> preamp tail, degenerated when slow_a
+ slow_a ->[both ranges always on] --vbn--> [trim DAC, 8 bit nMOS sinks] --side--> outp or outn
  clk, rst_n, cal, slow, q --> [trim logic] --> short, slow_a, side, d[7:0],
                                                done, code_fast[8:0], code_slow[8:0]
 ```
 
 ## Results
 
-Every figure below comes from the schematic with estimated wire loads (no layout is drawn yet) and none from the model, which is not built yet. The "typical" column comes from `signoff sim signoff/suklat.toml BENCH --corner typical`. The "worst" column comes from one whole `signoff run signoff/suklat.toml` over the typical, slow_cold (ss, 1.08 V, -20 C) and fast_hot (ff, 1.32 V, 85 C) corners, with each delay, trim and noise row also at -20, 27 and 85 C and each offset row over six fixed-seed mismatch samples a corner. A limit that is not met yet is listed in `signoff/pending`.
+Every figure below comes from the schematic with estimated wire loads: no block is drawn yet, so none comes from an extracted layout, and none from the model, which is not built yet. Each comes from `signoff sim signoff/suklat.toml BENCH --corner typical,slow_cold,fast_hot` (slow_cold is ss, 1.08 V, -20 C; fast_hot is ff, 1.32 V, 85 C), with the delay, trim and noise benches also at -20, 27 and 85 C at each corner and the offset bench over six fixed-seed mismatch samples a corner. The "typical" column is the typical corner at 27 C; the "worst" column is the worst over all of those runs. A limit that is not met yet is listed in `signoff/pending`.
 
 | row | typical | worst | limit | status |
 |---|---|---|---|---|
 | function (wrong or missing decisions) | 0 | 0 | 0 | met |
-| stored codes with 20 mV at the gates, fast and slow | 132 and 132 | 112 (fast_hot) | over 100, sides differ | met |
-| range_change (2.5 mV decisions from the fourth cycle) | 0 | 1 (slow_cold) | 0 | open |
-| residual_offset_fast, residual_offset_slow | 0.35, 0.15 mV | 0.55, 0.25 mV | 1.5 mV | met |
-| raw_offset_fast, raw_offset_slow (quoted) | -4.9 to 2.4, -4.5 to 1.5 mV | -7.9 to 2.6, -7.2 to 2.0 mV | none | quoted |
-| trim_range_fast, trim_range_slow | 37.0, 38.9 mV | 32.9, 32.6 mV | at least 30 mV | met |
-| delay_fast at code zero | 0.68 ns | 1.13 ns (slow_cold) | 0.7 ns | open |
-| delay_slow at code zero | 0.66 ns | 1.14 ns (slow_cold) | 1.5 ns | met at code zero |
-| delay_fast, delay_slow at full code, 1 mV after 0.5 V | decision missed | decision missed | 0.7, 1.5 ns | open |
-| noise_fast (estimate from .noise) | 0.26 mV rms | 0.36 mV rms | 1.0 mV rms | met |
-| power_fast, power_slow | 0.654, 0.238 mW | typical only | 1.0, 0.25 mW | met |
-| kickback (stretch) | 2.5 mV | 4.0 mV (fast_hot) | 2 mV | missed |
+| stored codes with 20 mV at the gates, fast and slow | 124 and 124 | 108 (fast_hot) | over 100, sides differ | met |
+| range_change (2.5 mV decisions from the fourth cycle) | 0 | 0 | 0 | met |
+| delay_fast, 1 mV after 0.5 V, code zero and full code of either side | 0.311 ns | 0.541 ns (slow_cold, -20 C) | 0.7 ns | met |
+| delay_slow, the same pattern | 0.302 ns | 0.526 ns (slow_cold, 85 C) | 1.5 ns | met |
+| residual_offset_fast, residual_offset_slow | 0.65, 0.15 mV | 1.15, 0.35 mV (fast_hot) | 1.5 mV | met |
+| raw_offset_fast, raw_offset_slow (quoted) | -3.8 to 2.9, -2.9 to 2.6 mV | -4.2 to 4.2, -3.4 to 3.7 mV | none | quoted |
+| trim_range_fast, trim_range_slow | 39.8, 43.5 mV | 34.1, 37.5 mV (fast_hot, -20 C) | at least 30 mV | met |
+| noise_fast (estimate from .noise) | 0.45 mV rms | 0.73 mV rms (fast_hot, 85 C) | 1.0 mV rms | met |
+| power_fast, power_slow | 0.736, 0.224 mW | typical only | 1.0, 0.25 mW | met |
+| kickback (stretch) | 17.7 mV | 23.9 mV (fast_hot) | 2 mV | missed |
+| memory: threshold after +10 mV against after -10 mV (own bench) | 0.19 mV | 0.50 mV (fast_hot) | none | quoted |
+| preamp_noise, the preamplifier alone (block row) | 0.31 mV rms | 0.36 mV rms (slow_cold, 85 C) | 1.0 mV rms | met on the schematic |
+| latch_function, the latch alone (block row) | 0 | 0 | 0 | met on the schematic |
 | logic bench, reset test, transitions after done | 0, 0, 0 | RTL, one run | 0 | met |
 
-The datasheet in `doc/datasheet.rst` describes operation and the open limits. After a run, every figure is in `build/signoff/suklat/report.json`.
+The datasheet in `doc/datasheet.rst` describes operation, and `doc/design_notes.rst` records the crossings, the 20-sample runs and every design failure. After a run, every figure is in `build/signoff/suklat/report.json`.
 
 ## Set-up and use
 
@@ -45,6 +47,8 @@ You need the machine's ngspice 45 with the IHP SG13G2 kit under `$PDK_ROOT`, Ica
 The second command runs the measurement tests, then `signoff run` on every configuration in `signoff/`, and prints the open items.
 
     make test
+
+Two more targets run outside CI: `make offset-20` runs the offset bench on 20 mismatch samples at slow_cold and at fast_hot, and `make crossings` runs the delay and block benches at the crossings of the ranges (`benches/crossings.toml`).
 
 Only a run whose last line reads SIGNOFF PASS is signed off. While items stand in `signoff/pending`, the run ends in SIGNOFF OPEN.
 
@@ -77,4 +81,4 @@ A rising edge on cal, at least two clock cycles wide, starts one calibration of 
 | scripts/ | command benches and the measurements that the benches print |
 | signoff/ | the sign-off configuration, the locked limits and the open items |
 | tests/ | tests of the measurement scripts, their cases, and the planted faults |
-| doc/ | design review and design notes |
+| doc/ | datasheet, design review and design notes |
