@@ -22,7 +22,7 @@ Xtail tail vtail ts vss sg13_lv_nmos w=32u l=0.4u ng=16 as=6.68p ad=6.08p ps=42.
 
 * degenerate the tail in the slow range
 * vtail is the same in both ranges, so its 3 pF decoupling never has to move at a range change.
-* About 1.4 kohm in the source sets about 60 uA at typical; the current rises with temperature,
+* The resistor in the source sets about 57 uA at typical; the current rises with temperature,
 * so the pair's transconductance varies less than its current.
 Xslow_inv_p slowb slow vdd vdd sg13_lv_pmos w=1u l=0.13u ng=1 as=0.34p ad=0.34p ps=2.68u pd=2.68u
 Xslow_inv_n slowb slow vss vss sg13_lv_nmos w=0.5u l=0.13u ng=1 as=0.17p ad=0.17p ps=1.68u pd=1.68u

@@ -1,6 +1,6 @@
 # Suklat
 
-Suklat is an offset-trimmed sense-amplifier comparator for the baseband ADC of a 2.4 GHz receiver, on IHP SG13G2 with sg13_lv devices. A resistor-loaded nMOS preamplifier drives a StrongARM latch clocked straight from the clock pin, and a NAND SR latch driven by the latch's own outputs holds the decision for the whole cycle. An 8-bit binary-weighted current DAC of nMOS unit sinks, behind two identical cascodes, draws its current from one preamplifier output and so cancels the input offset. A successive-approximation trim logic in SystemVerilog finds one code per range when calibrate is pulsed, and then stops its own clock. The fast range runs at 500 MS/s; the slow range runs at 125 MS/s with the preamplifier's tail degenerated to about a sixth of its current.
+Suklat is an offset-trimmed sense-amplifier comparator for the baseband ADC of a 2.4 GHz receiver, on IHP SG13G2 with sg13_lv devices. A resistor-loaded nMOS preamplifier drives a StrongARM latch clocked straight from the clock pin, and a NAND SR latch driven by the latch's own outputs holds the decision for the whole cycle. An 8-bit binary-weighted current DAC of nMOS unit sinks, behind two identical cascodes, draws its current from one preamplifier output and so cancels the input offset. A successive-approximation trim logic in SystemVerilog finds one code per range when calibrate is pulsed, and then stops its own clock. The fast range runs at 500 MS/s; the slow range runs at 125 MS/s with the preamplifier's tail degenerated to about a fifth of its current.
 
 ```
  inp --+--------------+
