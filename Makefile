@@ -6,11 +6,23 @@ COSIM := build/cosim/suklat_trim.vvp
 CONFIGS := $(wildcard signoff/*.toml)
 JOBS := $(shell nproc)
 
-.PHONY: all setup sim logic test pytest signoff pending offset-20 crossings clean
+.PHONY: all setup sim logic layout test pytest signoff pending offset-20 crossings clean
 
 LOGIC_TB := build/logic/suklat_trim_tb.vvp
+LAYOUT := build/layout/suklat_preamp.gds build/layout/suklat_latch.gds build/layout/suklat_dac.gds
+MAGICRC := $(PDK_ROOT)/ihp-sg13g2/libs.tech/magic/ihp-sg13g2.magicrc
 
-all: $(COSIM) $(LOGIC_TB)
+all: $(COSIM) $(LOGIC_TB) $(LAYOUT)
+
+# draw the core blocks
+$(LAYOUT) &: layout/suklat_layout.tcl
+	mkdir -p build/layout
+	rm -f $(LAYOUT)
+	magic -dnull -noconsole -rcfile $(MAGICRC) layout/suklat_layout.tcl < /dev/null > build/layout/magic.log 2>&1 \
+	  || { tail -20 build/layout/magic.log; exit 1; }
+	for gds in $(LAYOUT); do test -s $$gds || { echo "missing $$gds"; exit 1; }; done
+
+layout: $(LAYOUT)
 
 # compile the trim logic for d_cosim
 # the cell library prints 'sorry' for its specify blocks; the functions are kept

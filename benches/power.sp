@@ -32,7 +32,7 @@ while r < 2
   end
   reset
   if r = 0
-    tran 2p 60n 0 5p
+    tran 2p 60n 0 10p
     meas tran supply avg i(VDD) from=20n to=60n
     meas tran reference avg v(iref) from=20n to=60n
     meas tran bias avg i(VDDB) from=20n to=60n
@@ -40,7 +40,7 @@ while r < 2
     let bias_fast_ua = -bias*1e6
     print fast_mw bias_fast_ua
   else
-    tran 2p 240n 0 10p
+    tran 2p 240n 0 20p
     meas tran supply avg i(VDD) from=80n to=240n
     meas tran reference avg v(iref) from=80n to=240n
     meas tran bias avg i(VDDB) from=80n to=240n

@@ -43,18 +43,22 @@ let half = vddc/2
 * search windows: code zero, full code of side 1 (threshold falls), of side 0 (threshold rises)
 let lows = vector(3)
 let highs = vector(3)
-let lows[0] = -0.02
-let highs[0] = 0.02
-let lows[1] = -0.1
-let highs[1] = 0.005
-let lows[2] = -0.005
-let highs[2] = 0.1
+* Full code moves the threshold by 34 to 50 mV over the corners; a threshold outside its window
+* ends on the window's edge, where the pattern's decisions then fail.
+let lows[0] = -0.01
+let highs[0] = 0.01
+let lows[1] = -0.08
+let highs[1] = -0.02
+let lows[2] = 0.02
+let highs[2] = 0.08
 
 * find the threshold of each range and code by bisection, then run the pattern
-* Each trial holds the input for three evaluations and reads the third, so the threshold is
+* Each trial holds the input for nevals evaluations and reads the last, so the threshold is
 * that of a running comparator, as the calibration sees it. The first evaluation after the
 * operating point differs by up to 1 mV at full code, because the latch's kicks and the
-* equaliser have not acted yet.
+* equaliser have not acted yet, and the second still by up to 0.25 mV at slow_cold. The
+* trials run at reltol 1e-3 and twice the pattern's step, which left every threshold unchanged
+* at typical and slow_cold; the pattern that the delay is read from keeps reltol 1e-4.
 let r = range_first
 while r <= range_last
   alterparam slowbit = $&r
@@ -66,8 +70,8 @@ while r <= range_last
     let tstepc = tstep_slow
   end
   alterparam tclk = $&tclkc
-  let tsample = 3.5*tclkc - 0.1n
-  let tstop = 3.5*tclkc
+  let tsample = (nevals + 0.5)*tclkc - 0.1n
+  let tstop = (nevals + 0.5)*tclkc
   let tpattern = 11*tclkc
   let k = 0
   while k < 3
@@ -87,11 +91,13 @@ while r <= range_last
     let lo = lows[k]
     let hi = highs[k]
     let n = 0
+    option reltol=1e-3
+    let tsearch = 2*tstepc
     while n < nbisect
       let mid = (lo + hi)/2
       alterparam vtest = $&mid
       reset
-      tran 2p $&tstop 0 $&tstepc
+      tran 2p $&tstop 0 $&tsearch
       meas tran qend find v(q) at=$&tsample
       if qend > half
         let hi = mid
@@ -103,6 +109,7 @@ while r <= range_last
     end
     let vth = (lo + hi)/2
     echo "threshold_$&r$&k = $&vth"
+    option reltol=1e-4
     if do_pattern = 1
       alterparam sel = 1
       alterparam vth = $&vth

@@ -175,46 +175,4 @@ Xstack7 vcs6 vcn vss vss sg13_lv_nmos w=0.35u l=0.13u ng=1 as=0.119p ad=0.119p p
 * About 0.45 pF: cuts the differential response to a 20 mV common step at full code from 4 to 1.4 mV.
 Xdecap vss vcn vss vss sg13_lv_nmos w=10u l=5u ng=1 as=3.4p ad=3.4p ps=20.68u pd=20.68u
 
-* wire load estimates
-Cw_tail0 tail0 vss 2f
-Cw_tail1 tail1 vss 2f
-Cw_tail2 tail2 vss 2f
-Cw_tail3 tail3 vss 2f
-Cw_tail4 tail4 vss 2f
-Cw_tail5 tail5 vss 2f
-Cw_tail6 tail6 vss 2f
-Cw_tail7 tail7 vss 2f
-Cw_sum sum vss 5f
-Cw_dump dump vss 5f
-Cw_srcp srcp vss 3f
-Cw_srcn srcn vss 3f
-Cw_vcn vcn vss 8f
-Cw_pgate pgate vss 2f
-Cw_sideb sideb vss 2f
-Cw_pp pp vss 3f
-Cw_pn pn vss 3f
-Cw_sg0 sg0 vss 2f
-Cw_sg1 sg1 vss 2f
-Cw_sg2 sg2 vss 2f
-Cw_sg3 sg3 vss 2f
-Cw_sg4 sg4 vss 2f
-Cw_sg5 sg5 vss 3f
-Cw_sg6 sg6 vss 3f
-Cw_sg7 sg7 vss 3f
-Cw_dg0 dg0 vss 2f
-Cw_dg1 dg1 vss 2f
-Cw_dg2 dg2 vss 2f
-Cw_dg3 dg3 vss 2f
-Cw_dg4 dg4 vss 2f
-Cw_dg5 dg5 vss 3f
-Cw_dg6 dg6 vss 3f
-Cw_dg7 dg7 vss 3f
-Cw_db0 db0 vss 1f
-Cw_db1 db1 vss 1f
-Cw_db2 db2 vss 1f
-Cw_db3 db3 vss 1f
-Cw_db4 db4 vss 1f
-Cw_db5 db5 vss 1f
-Cw_db6 db6 vss 1f
-Cw_db7 db7 vss 1f
 .ends suklat_dac

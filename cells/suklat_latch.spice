@@ -41,9 +41,4 @@ Xpre_p pair_p clk vdd vdd sg13_lv_pmos w=2u l=0.13u ng=1
 Xpre_n pair_n clk vdd vdd sg13_lv_pmos w=2u l=0.13u ng=1
 + as=0.68p ad=0.68p ps=4.68u pd=4.68u
 
-* estimate wire loads
-Cw_tail tail vss 2f
-Cw_pair_p pair_p vss 1f
-Cw_pair_n pair_n vss 1f
-
 .ends suklat_latch

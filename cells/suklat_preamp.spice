@@ -58,15 +58,4 @@ Xeq_p outp eq_b outn vdd sg13_lv_pmos w=12u l=0.13u ng=6 as=2.88p ad=2.28p ps=18
 Xcap_p outp vss cap_cmim w=8u l=8u
 Xcap_n outn vss cap_cmim w=8u l=8u
 
-* estimate wire parasitics
-Cw_outp outp vss 4f
-Cw_outn outn vss 4f
-Cw_tail tail vss 3f
-Cw_ts ts vss 2f
-Cw_slowb slowb vss 1f
-Cw_mid_p mid_p vss 2f
-Cw_mid_n mid_n vss 2f
-Cw_short_b short_b vss 2f
-Cw_eq_b eq_b vss 1f
-
 .ends suklat_preamp

@@ -67,7 +67,15 @@ Simulation time
    The function bench took 7 min 39 s at typical with reltol 1e-4 and a 10 ps step, and 4 min 3 s with the default reltol and a 20 ps step. Both gave the same codes and the same decisions, so the command benches use the faster setting. The bisections of the delay and trim benches first ran one and a half clock periods each, reading the first decision after the operating point; they now run three and a half, reading the third (see the threshold of the first evaluation below), which more than doubled their time. The trim bench bisects 9 times instead of 11, which leaves 0.2 mV of the full-code window and read 39.88 against 39.82 mV for the fast range at typical, 27 C. A maximum step of 40 ps in place of 20 ps cut the offset bench by about a quarter but moved one stored code and two residuals by 0.1 to 0.2 mV on the six samples at typical, so the command benches keep 20 ps.
 
 CI time
-   The whole ``.ci/run`` took 1406 s (23.4 min) on 8 cores, in a clean clone with an empty HOME: 1315 s of ``signoff run`` rows, 84 s for the planted fault, and the rest in set-up, builds and tests.
+   The whole ``.ci/run`` took 1406 s (23.4 min) on 8 cores for the first circuit, in a clean clone with an empty HOME. For the faster circuit, before any cut, it took 1961 s (32.7 min): 1836 s of ``signoff run`` rows, 117 s for the planted fault and the rest in set-up. The offset bench (18 runs of about 6 min) takes half of the CPU time, and the function bench's three runs start last, when the other rows are done. The cuts below were each checked against the earlier figures before they were kept:
+
+   - The trim bench reads the second evaluation (0.35 mV from the third at most, slow_cold and fast_hot at -20 C) and bisects 9 times; it took about half its time.
+   - The bisection trials of the delay and trim benches run at reltol 1e-3 and twice the pattern's step: every threshold and delay at typical and slow_cold, -20 C, came out unchanged. The pattern keeps reltol 1e-4.
+   - The windows of the bisections are narrowed to the thresholds' known range, so the delay benches bisect 10 times for the same resolution.
+   - The power bench's steps are 10 and 20 ps in place of 5 and 10 ps: power_fast and power_slow read 0.7363 and 0.2242 mW, as before.
+   - The offset and function benches run 170 calibration cycles in place of 180; done rises in the 172nd cycle of the timeline, 6 reset cycles included.
+
+   Not kept: the delay benches on the second evaluation (0.15 to 0.25 mV off at slow_cold, which moved delay_fast by 15 ps), a 40 ps maximum step in the offset bench (see above), and KLU as the solver (no gain on ``delay_fast``).
 
 Faster comparator
 -----------------
@@ -119,6 +127,20 @@ Calibration near zero
 
 Residual in the fast range
    The offset bench calibrates at 125 MHz and reads the fast range's residual with a 500 MHz ramp. On the six samples at fast_hot the residual reads 0.05 to 1.15 mV (``signoff sim signoff/suklat.toml offset --corner fast_hot --samples 6``). ``offset_ramp_125mhz`` repeats the same samples with the fast-range ramp at 125 MHz, with the same stored codes (``signoff sim signoff/suklat.toml offset_ramp_125mhz --corner fast_hot --samples 6``): 0.05 to 0.45 mV. Sample by sample the 500 MHz residual is 0, 0.1, 0.1, 0.7, 0.7 and 0.8 mV larger, the largest at codes 23, 12 and -7. So up to 0.8 mV of the fast residual comes from the difference between the clock of the calibration and that of the decisions. Two causes fit and were not separated by a run: at 500 MHz the preamp outputs have a quarter of the time to recover from the previous decision and the latch's kick, and a slow ramp repeats the same decision, which the memory bench shows moves the threshold by up to 0.5 mV at fast_hot. The rest, up to 0.45 mV, is the search's quantisation (one LSB) plus the same effect at 125 MHz. The slow range decides at the calibration's own clock, and its residual stays at 0.35 mV or less at every corner.
+
+Drawn core
+----------
+
+``layout/suklat_layout.tcl`` draws the preamplifier, the latch and the DAC in Magic from the kit's device generators and writes one GDS for each into ``build/layout`` (``make layout``). Wires are painted by small procs of each block: the preamplifier drops each device's pins onto tracks in the channel beside its row, in an order listed in the script, and the DAC packs its channel tracks from left to right, with every net's track running to its own Metal4 trunk. The three configurations ``signoff/suklat_preamp.toml``, ``suklat_latch.toml`` and ``suklat_dac.toml`` pass DRC with zero errors and LVS with a match (``signoff run signoff/suklat_BLOCK.toml``). Areas are 3621, 338 and 14919 um2.
+
+Latch crossing
+   The first latch layout crossed lp and ln over the axis with lp on the upper track, which gave lp 0.03 fF more wiring than ln. Copies of ``latch_function`` at 0.2 and 0.4 mV either side of zero then made 3 errors at typical, so the layout alone was worth 0.4 to 0.6 mV of offset. A vdd-tied Metal2 line on each side of the two crossing wires brought lp and ln to 5.0327 and 5.0319 fF, and the same copies made no error at 0.2 mV (typical 27 C, slow_cold at -20 and 85 C, fast_hot at 85 C) or at 0.05 mV (typical 27 C, slow_cold -20 C). These copies were run outside CI; CI runs the locked bench at 1 mV.
+
+Preamplifier dummies
+   The input pair is one 34-finger row in ABBA units of two fingers. A dummy at each end tied to vss needs a break in the diffusion that the pair shares; one with its gate on vss and source and drain on tail failed LVS. The end fingers now have gate, source and drain on tail, and LVS drops them. With gate contacts only at the bottom, the guard ring came too close to the top of the gates (pSD.i, pSD.j), so the gates are contacted at both ends. Magic writes rppd without its EXTBlock layer, so the script gives the cell a MASKHINTS_EXTBLOCK property. Each load resistor is two straight bars of half length in series, placed common-centroid with the other side's.
+
+DAC wiring
+   The extracted DAC carries far more wiring than its estimated loads: 94 fF on sum, 80 fF on dump, 79 fF on vcn, 100 to 170 fF on the switch gates and 179 fF on vbn, against 2 to 10 fF before. outp and outn first ran side by side with 4.6 fF between them; each now has its own row and about 17 fF of wiring.
 
 Delay rows
 ----------

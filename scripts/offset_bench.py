@@ -12,7 +12,8 @@ from suklat_measure import MeasureError, decisions  # noqa: E402
 
 SLOW_PERIOD = 8e-9
 FAST_PERIOD = 2e-9
-CAL_CYCLES = 180
+# 2 x 9 x 9 cycles and the start: done rises in cycle 172 of the timeline, 6 reset cycles included
+CAL_CYCLES = 170
 RAMP_STEP = 0.1e-3
 RAMP_HALF = 16
 SETTLE = 4
