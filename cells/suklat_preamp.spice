@@ -53,9 +53,10 @@ Xeq_n outp eq outn vss sg13_lv_nmos w=4u l=0.13u ng=2 as=1.36p ad=0.76p ps=9.36u
 Xeq_p outp eq_b outn vdd sg13_lv_pmos w=12u l=0.13u ng=6 as=2.88p ad=2.28p ps=18.88u pd=14.28u
 
 * load the outputs with MIM
-* 8u x 8u (about 100 fF) per side dilutes the latch's common kick, so the code-dependent
-* DAC capacitance on one side turns less of it into a differential step
-Xcap_p outp vss cap_cmim w=8u l=8u
-Xcap_n outn vss cap_cmim w=8u l=8u
+* The capacitance dilutes the latch's common kick, so the code-dependent DAC capacitance on
+* one side turns less of it into a differential step. 4u x 4u (about 27 fF) per side, because
+* the drawn outputs carry about 80 fF of wiring; 8u x 8u slowed the outputs by half again.
+Xcap_p outp vss cap_cmim w=4u l=4u
+Xcap_n outn vss cap_cmim w=4u l=4u
 
 .ends suklat_preamp

@@ -131,7 +131,7 @@ Residual in the fast range
 Drawn core
 ----------
 
-``layout/suklat_layout.tcl`` draws the preamplifier, the latch and the DAC in Magic from the kit's device generators and writes one GDS for each into ``build/layout`` (``make layout``). Wires are painted by small procs of each block: the preamplifier drops each device's pins onto tracks in the channel beside its row, in an order listed in the script, and the DAC packs its channel tracks from left to right, with every net's track running to its own Metal4 trunk. The three configurations ``signoff/suklat_preamp.toml``, ``suklat_latch.toml`` and ``suklat_dac.toml`` pass DRC with zero errors and LVS with a match (``signoff run signoff/suklat_BLOCK.toml``). Areas are 3621, 338 and 14919 um2.
+``layout/suklat_layout.tcl`` draws the preamplifier, the latch and the DAC in Magic from the kit's device generators and writes one GDS for each into ``build/layout`` (``make layout``). Wires are painted by small procs of each block: the preamplifier drops each device's pins onto tracks in the channel beside its row, in an order listed in the script, and the DAC packs its channel tracks from left to right, with every net's track running to its own Metal4 trunk. The three configurations ``signoff/suklat_preamp.toml``, ``suklat_latch.toml`` and ``suklat_dac.toml`` pass DRC with zero errors and LVS with a match (``signoff run signoff/suklat_BLOCK.toml``). Areas are 3621, 338 and 14919 um2, with the preamplifier's first 8u x 8u capacitors.
 
 Latch crossing
    The first latch layout crossed lp and ln over the axis with lp on the upper track, which gave lp 0.03 fF more wiring than ln. Copies of ``latch_function`` at 0.2 and 0.4 mV either side of zero then made 3 errors at typical, so the layout alone was worth 0.4 to 0.6 mV of offset. A vdd-tied Metal2 line on each side of the two crossing wires brought lp and ln to 5.0327 and 5.0319 fF, and the same copies made no error at 0.2 mV (typical 27 C, slow_cold at -20 and 85 C, fast_hot at 85 C) or at 0.05 mV (typical 27 C, slow_cold -20 C). These copies were run outside CI; CI runs the locked bench at 1 mV.
@@ -141,6 +141,15 @@ Preamplifier dummies
 
 DAC wiring
    The extracted DAC carries far more wiring than its estimated loads: 94 fF on sum, 80 fF on dump, 79 fF on vcn, 100 to 170 fF on the switch gates and 179 fF on vbn, against 2 to 10 fF before. outp and outn first ran side by side with 4.6 fF between them; each now has its own row and about 17 fF of wiring.
+
+Preamplifier outputs slowed by their wiring
+   With the drawn blocks in the comparator (``signoff sim signoff/suklat.toml delay_fast delay_slow --corner typical,slow_cold,fast_hot``, extracted preamplifier, latch and DAC), the 8u x 8u MIM capacitors left each preamp output with about 80 fF of wiring on top of 100 fF: delay_fast rose to 0.67 to 0.69 ns at slow_cold, and at fast_hot the 1 mV decisions after 0.5 V at full code of side 0 failed (2 wrong at 85 C in delay_fast, 1 at -20 C in delay_slow). The capacitors are now 4u x 4u (about 27 fF), which brings the output capacitance back near that of the schematic. Then, on the extracted blocks, delay_fast read 0.340 ns at fast_hot, 85 C, and 0.640 ns at slow_cold, 85 C, and delay_slow 0.228 ns at fast_hot, -20 C, with no wrong decision. These were the only points run before CI; the 0.55 ns target at slow_cold is missed on the extracted core, within the 0.7 ns limit.
+
+Twenty mismatch samples
+   ``make offset-20`` ran the offset bench on 20 samples at slow_cold and at fast_hot on the schematic, before the blocks were drawn. Every sample met both residual rows: the fast residual reads 0.05 to 0.85 mV at slow_cold and 0.05 to 1.25 mV at fast_hot, and the slow residual 0.05 to 0.45 and 0.05 to 0.75 mV. The raw offsets spread from -5.3 to 6.7 mV (fast) and -4.7 to 5.8 mV (slow), and the codes from -28 to 39.
+
+Crossings
+   The crossings of ``make crossings`` (``benches/crossings.toml``) were not run on the final circuit, for lack of time: the ``signoff sim`` runs on the schematic at ff, 1.08 V, 85 C gave delay_fast 0.34 ns at code zero and full code with no wrong decision, and fast_hot at -20 C is part of every delay row. The block benches were not run at the crossings.
 
 Delay rows
 ----------

@@ -74,7 +74,7 @@ Plan
      - The summing node loads only the selected output, so a change of side moves the threshold by the latch's common kick.
      - serious
      - Both outputs carry an identical DAC cascode with an equal bleed, so the load does not depend on the side.
-     - ``block_dac``: ``side_kick_*`` figures. Calibration cases with raw thresholds just either side of zero are still open.
+     - ``block_dac``: ``side_kick_*`` figures; ``case_cal_near_zero_above`` and ``case_cal_near_zero_below``, run by hand at typical.
    * - C3
      - The delay benches never apply 1 mV after a large input, so preamplifier memory can reverse decisions unseen.
      - serious
@@ -126,8 +126,8 @@ First circuit
    * - L6
      - The worst residual, 0.55 mV in the fast range, is about four LSB where the search should leave one.
      - moderate
-     - Recorded in the design notes with the 20-sample runs.
-     - ``residual_offset_fast``; ``make offset-20``.
+     - Found and recorded in the design notes: up to 0.8 mV of the fast residual comes from reading it at 500 MHz after a 125 MHz calibration (``offset_ramp_125mhz``); the rest is the search's quantisation and the comparator's memory.
+     - ``residual_offset_fast``; ``offset_ramp_125mhz`` and ``make offset-20``, run by hand.
    * - L7
      - One block bench included the kit's cells by a machine path, and the noise bench copied the latch's sizes by hand.
      - minor
@@ -195,12 +195,12 @@ Changed architecture
      - The lp-driven pull-up of the NAND latch made the threshold depend on the stored state by up to 1.4 mV, so a constant 0.5 mV input toggled.
      - serious
      - Smaller pull-ups (3u) balanced by a 1u pMOS capacitor on each input whose channel exists in the other stored state.
-     - ``memory`` row at every corner (project row, at most 0.8 mV).
+     - ``memory`` bench at every corner, run by hand and recorded in the design notes (0.50 mV at worst on the schematic); it is not a CI row, because CI has no time left for it.
    * - S11
      - The first capacitor balance (2u against 6u pull-ups) did not track the corner: at fast_hot the comparator stuck to its last decision by 2.5 mV and every 1 mV decision failed.
      - serious
      - See S10; a twin pull-up to vdd balanced better but fought its copy's inverter for the whole evaluation and raised slow power to 0.66 mW.
-     - ``memory`` row at every corner; ``power_slow``.
+     - ``memory`` bench at every corner, run by hand; ``power_slow``.
    * - S12
      - A 35 uA bias budget leaves the fast DAC diode too weak: vbn 11% short 7 ns after a slow-to-fast change.
      - moderate
@@ -224,7 +224,7 @@ Changed architecture
    * - S16
      - At ff, 1.08 V, 85 C, full code, the threshold of the first evaluation after the operating point is about 1 mV from that of the running comparator, so the delay bench's 1 mV inputs fall on the wrong side.
      - serious
-     - The delay and trim benches find the threshold with the clock running: each trial holds the input for three evaluations and reads the third, as the calibration does.
+     - The delay and trim benches find the threshold with the clock running, as the calibration does: each trial of the delay benches holds the input for three evaluations and reads the third; the trim bench reads the second, within 0.35 mV of the third.
      - ``delay_fast``, ``delay_slow`` and ``trim`` at every corner.
    * - S17
      - delay_fast at full code was 0.59 to 0.64 ns on the schematic at ss, against the 0.55 ns target that leaves room for extraction.

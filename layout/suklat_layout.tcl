@@ -111,12 +111,13 @@ proc suklat_preamp_res {name x y l bottom top} {
 # because the bottom plate covers the Metal5 under the capacitor.
 proc suklat_preamp_cap {name x y top bottom mirror} {
     box [format %.3fum $x] [format %.3fum $y] [format %.3fum $x] [format %.3fum $y]
-    magic::gencell sg13g2::cap_cmim $name w 8 l 8 doports 0
+    set side 4
+    magic::gencell sg13g2::cap_cmim $name w $side l $side doports 0
     if {$mirror} {
         set tx [expr {$x + 1.7}]
-        set bx [expr {$x + 8.2}]
+        set bx [expr {$x + $side + 0.2}]
     } else {
-        set tx [expr {$x + 7.5}]
+        set tx [expr {$x + $side - 0.5}]
         set bx [expr {$x + 1.0}]
     }
     suklat_preamp_rect m6 [expr {$tx - 0.82}] [expr {$y - 1.8}] \
