@@ -16,7 +16,7 @@ Suklat is an offset-trimmed sense-amplifier comparator for the baseband ADC of a
 
 ## Results
 
-Every figure below comes from the schematic with estimated wire loads, run before the preamplifier, the latch and the DAC were drawn, and none from the model, which is not built yet. The blocks are now drawn (`layout/suklat_layout.tcl`) and every row of `signoff run` simulates them extracted; the extracted figures are in `build/signoff/suklat/report.json` after a run, and the few taken by hand are in `doc/design_notes.rst` (delay_fast at slow_cold: 0.64 ns extracted against 0.54 ns on the schematic). Each comes from `signoff sim signoff/suklat.toml BENCH --corner typical,slow_cold,fast_hot` (slow_cold is ss, 1.08 V, -20 C; fast_hot is ff, 1.32 V, 85 C), with the delay, trim and noise benches also at -20, 27 and 85 C at each corner and the offset bench over six fixed-seed mismatch samples a corner. The "typical" column is the typical corner at 27 C; the "worst" column is the worst over all of those runs. A limit that is not met yet is listed in `signoff/pending`.
+Every figure below comes from the schematic with estimated wire loads, run before the preamplifier, the latch and the DAC were drawn, and none from the model, which is not built yet. The blocks are now drawn (`layout/suklat_layout.tcl`) and every row of `signoff run` simulates them extracted; the extracted figures are in `build/signoff/suklat/report.json` after a run, and the few taken by hand are in `doc/design_notes.rst` (delay_fast at slow_cold: 0.64 ns extracted against 0.54 ns on the schematic). Each figure in the table comes from `signoff sim signoff/suklat.toml BENCH --corner typical,slow_cold,fast_hot` (slow_cold is ss, 1.08 V, -20 C; fast_hot is ff, 1.32 V, 85 C), with the delay, trim and noise benches also at -20, 27 and 85 C at each corner and the offset bench over six fixed-seed mismatch samples a corner. The "typical" column is the typical corner at 27 C; the "worst" column is the worst over all of those runs. A limit that is not met yet is listed in `signoff/pending`.
 
 | row | typical | worst | limit | status |
 |---|---|---|---|---|
