@@ -6,13 +6,14 @@ COSIM := build/cosim/suklat_trim.vvp
 CONFIGS := $(wildcard signoff/*.toml)
 JOBS := $(shell nproc)
 
-.PHONY: all setup sim logic layout test pytest signoff pending offset-20 crossings clean
+.PHONY: all setup sim logic layout pex test pytest signoff pending offset-20 crossings clean
 
 LOGIC_TB := build/logic/suklat_trim_tb.vvp
 LAYOUT := build/layout/suklat_preamp.gds build/layout/suklat_latch.gds build/layout/suklat_dac.gds
+PEX := build/pex/suklat_preamp.spice build/pex/suklat_latch.spice build/pex/suklat_dac.spice
 MAGICRC := $(PDK_ROOT)/ihp-sg13g2/libs.tech/magic/ihp-sg13g2.magicrc
 
-all: $(COSIM) $(LOGIC_TB) $(LAYOUT)
+all: $(COSIM) $(LOGIC_TB) $(LAYOUT) $(PEX)
 
 # draw the core blocks
 $(LAYOUT) &: layout/suklat_layout.tcl
@@ -23,6 +24,18 @@ $(LAYOUT) &: layout/suklat_layout.tcl
 	for gds in $(LAYOUT); do test -s $$gds || { echo "missing $$gds"; exit 1; }; done
 
 layout: $(LAYOUT)
+
+# extract the drawn blocks and merge their parallel fingers, for the comparator's rows
+$(PEX) &: $(LAYOUT) layout/suklat_extract.tcl scripts/merge_parallel.py
+	rm -rf build/pex
+	mkdir -p build/pex
+	magic -dnull -noconsole -rcfile $(MAGICRC) layout/suklat_extract.tcl < /dev/null > build/pex/magic.log 2>&1 \
+	  || { tail -20 build/pex/magic.log; exit 1; }
+	for cell in suklat_preamp suklat_latch suklat_dac; do \
+	  python3 scripts/merge_parallel.py build/pex/$$cell.flat.spice cells/$$cell.spice build/pex/$$cell.spice || exit 1; \
+	done
+
+pex: $(PEX)
 
 # compile the trim logic for d_cosim
 # the cell library prints 'sorry' for its specify blocks; the functions are kept
@@ -69,20 +82,23 @@ offset-20: setup all
 	  -j $(JOBS) --out build/offset-20
 
 # run the delay and block benches once at the crossings of the ranges (outside CI)
-CROSS_BENCHES := delay_fast delay_slow block_bias block_preamp block_latch block_srlatch block_dac
+CROSS_DELAYS := delay_fast delay_slow
+CROSS_BLOCKS := block_bias block_preamp block_latch block_srlatch block_dac
+CROSSINGS := ss_1v08_85:slow_cold:--at_temp=85 ff_1v08_85:fast_hot:--at_vdd=1.08_--at_temp=85 \
+  ff_1v32_m20:fast_hot:--at_temp=-20 slow_cold_vcm_0v90:slow_cold:--at_vcm=0.90_--at_temp=-20 \
+  fast_hot_vcm_0v80:fast_hot:--at_vcm=0.80_--at_temp=85 res_cap:ss_res_bcs,ff_res_wcs:
+# the delay benches on the extracted blocks, the block benches (which probe inner devices) on the schematic;
+# only the preamplifier's bench has an input, so it alone runs at the common-mode crossings
 crossings: setup all
-	signoff sim benches/crossings.toml $(CROSS_BENCHES) --corner slow_cold --at temp=85 \
-	  -j $(JOBS) --out build/crossings/ss_1v08_85
-	signoff sim benches/crossings.toml $(CROSS_BENCHES) --corner fast_hot --at vdd=1.08 --at temp=85 \
-	  -j $(JOBS) --out build/crossings/ff_1v08_85
-	signoff sim benches/crossings.toml $(CROSS_BENCHES) --corner fast_hot --at temp=-20 \
-	  -j $(JOBS) --out build/crossings/ff_1v32_m20
-	signoff sim benches/crossings.toml $(CROSS_BENCHES) --corner slow_cold --at vcm=0.90 --at temp=-20 \
-	  -j $(JOBS) --out build/crossings/slow_cold_vcm_0v90
-	signoff sim benches/crossings.toml $(CROSS_BENCHES) --corner fast_hot --at vcm=0.80 --at temp=85 \
-	  -j $(JOBS) --out build/crossings/fast_hot_vcm_0v80
-	signoff sim benches/crossings.toml $(CROSS_BENCHES) --corner ss_res_bcs,ff_res_wcs \
-	  -j $(JOBS) --out build/crossings/res_cap
+	for crossing in $(CROSSINGS); do \
+	  name=$${crossing%%:*}; rest=$${crossing#*:}; corner=$${rest%%:*}; at=$$(echo $${rest#*:} | tr _ ' '); \
+	  signoff sim benches/crossings.toml $(CROSS_DELAYS) --corner $$corner $$at -j $(JOBS) \
+	    --out build/crossings/$$name > build/crossings_$$name.log 2>&1 & \
+	  blocks="$(CROSS_BLOCKS)"; case $$at in *vcm*) blocks=block_preamp;; esac; \
+	  signoff sim benches/crossings.toml $$blocks --corner $$corner $$at --schematic -j 1 \
+	    --out build/crossings/$${name}_blocks > build/crossings_$${name}_blocks.log 2>&1 & \
+	done; wait
+	tail -n 4 build/crossings_*.log
 
 pending:
 	@echo "== signoff/pending"; cat signoff/pending

@@ -58,7 +58,8 @@ let highs[2] = 0.08
 * operating point differs by up to 1 mV at full code, because the latch's kicks and the
 * equaliser have not acted yet, and the second still by up to 0.25 mV at slow_cold. The
 * trials run at reltol 1e-3 and twice the pattern's step, which left every threshold unchanged
-* at typical and slow_cold; the pattern that the delay is read from keeps reltol 1e-4.
+* at typical and slow_cold; the pattern that the delay is read from keeps reltol 1e-4. Ten times
+* the pattern's step moved the full-code threshold of the slow range at fast_hot, 85 C, by 0.41 mV.
 let r = range_first
 while r <= range_last
   alterparam slowbit = $&r

@@ -1,7 +1,7 @@
 Design notes
 ============
 
-Each entry is a failure met while the comparator was brought up, with its cause and the fix. Figures come from ``signoff sim`` runs of the schematic (with estimated wire loads) at the corner named; none comes from an extracted layout. The first part covers the circuit as it first landed; the second, the faster circuit that replaced its latch clocking, output latch, DAC and tail bias (reviewed in ``doc/design_review.rst``, S1 to S19). Entries of the first part that name a pMOS DAC, a dump loop or a clock buffer describe that earlier circuit.
+Each entry is a failure met while the comparator was brought up, with its cause and the fix. Figures come from ``signoff sim`` runs of the schematic (with estimated wire loads) at the corner named, except in the part on the drawn core, where each figure says whether the preamplifier, the latch and the DAC were extracted (the bias block and the output latch are not drawn and always run from their schematics). The first part covers the circuit as it first landed; the second, the faster circuit that replaced its latch clocking, output latch, DAC and tail bias (reviewed in ``doc/design_review.rst``, S1 to S19). Entries of the first part that name a pMOS DAC, a dump loop or a clock buffer describe that earlier circuit.
 
 Bias
 ----
@@ -148,8 +148,38 @@ Preamplifier outputs slowed by their wiring
 Twenty mismatch samples
    ``make offset-20`` ran the offset bench on 20 samples at slow_cold and at fast_hot on the schematic, before the blocks were drawn. Every sample met both residual rows: the fast residual reads 0.05 to 0.85 mV at slow_cold and 0.05 to 1.25 mV at fast_hot, and the slow residual 0.05 to 0.45 and 0.05 to 0.75 mV. The raw offsets spread from -5.3 to 6.7 mV (fast) and -4.7 to 5.8 mV (slow), and the codes from -28 to 39.
 
+Extracted netlists that CI could not finish
+   With the three blocks drawn, CI did not finish within its 7200 s: the rows of ``signoff run signoff/suklat.toml`` had taken 7003 s when it stopped. Magic extracts every finger as its own transistor, so the DAC's 83 schematic instances became 522 and the preamplifier's 23 became 138; one ``delay_fast`` run at typical took 577 s on that netlist (three runs side by side), against 255 s with the DAC from its schematic. ``layout/suklat_extract.tcl`` now runs Magic's extraction with the sign-off's settings (capacitance to every node, no resistance), and ``scripts/merge_parallel.py`` writes each set of equal parallel fingers as one instance with m equal to their count and the mean of their diffusion areas, so the junctions add up to the drawn ones and every capacitor stays; the rows simulate that netlist through the cells' ``extracted`` keys (``make pex``), and the sign-off matches it against the schematic. The DAC falls to 134 instances, the preamplifier to 17 and the latch to 12. One ``delay_fast`` run at typical, 85 C, then took 198 s and read 0.376 ns with the same three thresholds as the finger-by-finger netlist (0.375 ns).
+
+   The first merged netlist left out pre_layout=0, which the sign-off writes on every extracted transistor: the model then adds its own overlap and fringe capacitance on top of the extracted wiring, and delay_fast at typical, 85 C, read 0.679 ns with its code-zero decisions 50 ps slower. A bench of the latch alone crossed 9 ps later on that netlist than on the sign-off's; with pre_layout=0 the two cross at the same femtosecond.
+
+Resistor bodies with no dc path
+   With the merged netlist, the trim bench at typical, 27 C, failed its operating point ("timestep too small" after gmin and source stepping failed, with a singular matrix at two preamplifier nodes). Magic gives each rppd body a node of its own that only capacitance joins to the rest, nine of them in the preamplifier, in the sign-off's extraction too; which run fails depends only on the order of the matrix. The configurations ``suklat.toml`` and ``suklat_preamp.toml`` set ngspice's rshunt to 1 Tohm, which gives every node a dc path and draws 1.2 pA a node at 1.2 V; the trim run then passed with the same thresholds as before.
+
+CI time on the drawn core
+   The long transients of the offset and function benches had a largest step of 20 ps, so most of their time went to steps between edges while the comparator idled. The function bench took 802 s at 20 ps (eight runs side by side), 362 s at 100 ps and 316 s at 200 ps at typical, with the same codes (123 and 126) and no wrong decision, and 217 s at 200 ps at fast_hot with the same codes as at 100 ps (108 and 118). On the offset bench, the codes at 20, 100 and 200 ps were the same on samples 1 and 2 at typical and on the six samples at fast_hot; one fast-range residual moved by one ramp step (0.75 mV at 20 ps, 0.65 mV at 100 and 200 ps, fast_hot sample 1), and 1.35 mV at 100 ps read 1.25 mV at 200 ps (fast_hot sample 5). These transients now take 200 ps as their largest step. Not kept:
+
+   - The offset bench's raw bisections at 100 ps: one of 18 runs stopped with "timestep too small" at iref, and a raw threshold, read on the first decision after the operating point, moved by 0.6 mV (fast_hot sample 4, slow range). They keep 20 ps.
+   - The bisection trials of the delay and trim benches at ten times the pattern's step: at typical every threshold stayed within 0.02 mV, but at fast_hot, 85 C, the slow range's full-code threshold of side 0 moved from 46.81 to 46.40 mV, and the 1 mV decision after -0.5 V then came out wrong, so delay_slow failed there. They keep twice the pattern's step.
+
+   With the 100 ps step, the bisection trials at ten times the pattern's step and the raw bisections at 100 ps, ``make all`` and ``signoff run signoff/suklat.toml`` took 24 min 14 s on the 8 cores (169 min of CPU), the planted fault not yet being run. The offset bench took about 245 s a run, delay_slow 240 s, delay_fast 172 s, trim 150 s and the function bench 260 s; the three function runs start last and run alone for their last 170 s. The three block configurations take 44 s together.
+
+Residual on the drawn core
+   In the same run, the fast-range residual on the extracted blocks read 1.65 mV at fast_hot, sample 3, over the 1.5 mV limit, and 1.35, 1.25 and 1.25 mV on the samples with codes 63, 52 and 46. 1.65 mV is the end of the ramp: every 500 MHz decision of that ramp was 0, so the threshold lies above +1.6 mV. The residual grows with the code: it reads 0.85 to 1.65 mV on the six samples with codes of 22 to 63 (all positive, in all three corners) and 0.05 to 1.05 mV on the eleven with codes of -12 to 9, while the slow range, which decides at the calibration's own 125 MHz, stays at 0.65 mV or less. So at a large positive code the 500 MHz threshold lies above the 125 MHz threshold that the calibration trimmed. On the schematic the same difference was up to 0.8 mV (see the fast range's residual above). The likely cause is the wiring that the drawn DAC adds on its summing and cascode nodes (94 fF on sum), which the DAC's current must charge again after each equalising pulse; at 500 MHz that takes a larger share of the 1 ns reset. It was not confirmed by a run. The row stands in ``signoff/pending`` with this figure; no attempt on the drawn core has been made yet.
+
+DAC step at the most significant carry
+   ``signoff sim signoff/suklat.toml block_dac --corner typical --samples 6 --schematic`` prints the step from code 127 to 128 of each mismatch sample, less one LSB, on the schematic DAC: -2.86 to 2.37 LSB in the fast range and -3.65 to 3.07 LSB in the slow range, against an estimate from the unit's mismatch of 2.05 and 2.70 LSB (one sigma). A step under one LSB less than nothing makes the search at that carry non-monotonic, so a trimmed threshold near code 128 can be left up to about 3 LSB (0.45 mV) from zero. The units are 0.3u/1u; halving this error needs four times their area.
+
 Crossings
-   The crossings of ``make crossings`` (``benches/crossings.toml``) were not run on the final circuit, for lack of time: the ``signoff sim`` runs on the schematic at ff, 1.08 V, 85 C gave delay_fast 0.34 ns at code zero and full code with no wrong decision, and fast_hot at -20 C is part of every delay row. The block benches were not run at the crossings.
+   ``make crossings`` ran once on the drawn core: the delay benches on the extracted blocks (merged netlists, 20 ps steps, before the offset and function benches took 200 ps), and each block's bench on the schematic, because the block benches probe inner devices. ``benches/crossings.toml`` adds the resistors' and capacitors' extremes against the opposite MOS corner (ss_res_bcs: ss, 1.08 V, -20 C with bcs; ff_res_wcs: ff, 1.32 V, 85 C with wcs); the delay benches ran at -20, 27 and 85 C there.
+
+   - ss, 1.08 V, 85 C: delay_fast 0.641 ns, delay_slow 0.593 ns, no wrong decision.
+   - ff, 1.08 V, 85 C: 0.363 and 0.341 ns. ff, 1.32 V, -20 C: 0.215 and 0.231 ns.
+   - slow_cold with vcm 0.90 V: 0.625 and 0.611 ns. fast_hot with vcm 0.80 V: 0.329 and 0.261 ns.
+   - ss_res_bcs: delay_fast 0.632 to 0.652 ns, delay_slow 0.559 to 0.577 ns.
+   - ff_res_wcs: delay_fast 0.212 to 0.310 ns, but delay_slow fails at all three temperatures: at full code the 1 mV decisions after 0.5 V of the other sign come out wrong (4, 4 and 1 of the 12 at -20, 27 and 85 C; code zero is right). This is the overload at full code that the cascoded DAC mended at the three corners; with wcs resistors and capacitors the slow range's load and its capacitance recover more slowly within the 4 ns reset. It is not mended, and stands in ``signoff/pending`` (crossings).
+
+   Every block bench ran at every crossing with no failed run. The preamplifier's gain at the clock edge (``gain_fast``) reads 2.5 to 3.7 against the budget's 4; the latch's time constant 62 to 233 ps and its kick 300 to 640 mV; the DAC's drain headroom at full code 335 to 515 mV; the bias settles to the fast range in 3.5 to 5.2 ns. The block benches have no limits of their own, so these are quoted, not judged.
 
 Delay rows
 ----------
@@ -160,6 +190,8 @@ The delay rows were open on the first circuit; each attempt is recorded here wit
 2. Output latch inputs buffered (needed against the stored-state offset above), first inverter tripping just below mid-supply, output inverters doubled: delay_fast at code zero went from 0.72 to 0.68 ns at typical (``signoff sim ... delay_fast --corner typical``). The whole run gave 0.45 to 0.72 ns at typical and fast_hot and 1.13 ns at slow_cold, where the latch's regeneration time constant (102 ps in ``block_latch``) and the common dip of lp and ln before regeneration dominated.
 3. Slow-range load raised from 7.8 to 11 kohm in a scratch copy, to give the pMOS DAC more headroom at full code: after a 0.5 V overload the preamplifier's output difference still drifted by about 20 mV through the following 4 ns reset phase, so the change was not kept. The threshold at that load was not measured.
 4. The faster circuit above (pin-clocked latch, NAND latch on lp and ln, cascoded nMOS DAC, degenerated slow tail). ``signoff sim signoff/suklat.toml delay_fast delay_slow --corner typical,slow_cold,fast_hot`` on the schematic, each at -20, 27 and 85 C, at code zero and at full code of either side, every 1 mV input after 0.5 V of the other sign: no wrong decision; delay_fast 0.20 to 0.54 ns (worst 0.541 ns at slow_cold, -20 C, full code, side 0) and delay_slow 0.20 to 0.53 ns (worst 0.526 ns at slow_cold, 85 C). Both rows are met on the schematic; the 0.55 ns target for delay_fast at slow_cold, which leaves 0.15 ns for extraction, is met with 9 ps to spare. No layout is drawn yet, so no extracted figure exists.
+
+5. The drawn core (preamplifier, latch and DAC extracted by Magic and merged, with 4u x 4u MIM capacitors), ``make all`` and ``signoff run signoff/suklat.toml``: delay_fast 0.215 to 0.657 ns (worst at slow_cold, -20 C), met; delay_slow 0.231 to 0.593 ns except fast_hot, 85 C, where a bisection trial at ten times the pattern's step set the full-code threshold 0.41 mV low and one 1 mV decision failed. With the trials back at twice the pattern's step, that point read 0.254 ns with no wrong decision (``signoff sim signoff/suklat.toml delay_slow --corner fast_hot --at temp=85``). The 0.55 ns target for delay_fast at slow_cold, set to leave room for extraction, is missed by 0.11 ns on the extracted core, inside the 0.7 ns limit. At the crossing ff_res_wcs delay_slow fails (see crossings above).
 
 Stretch row: kickback
 ---------------------

@@ -145,12 +145,21 @@ CALIBRATION_SAVED = ("v(clk) v(q) v(qb) v(done) v(unknown) " + " ".join(
     f"v(code_fast{bit}) v(code_slow{bit})" for bit in range(9)))
 
 
+# Largest time step of the long command-bench transients (calibration, patterns and ramps).
+# The truncation error holds the step short through each decision, so this only lets it grow
+# while the comparator idles between edges. 200 ps in place of 20 ps ran the function bench in
+# less than half the time with the same codes and decisions, and left the offset bench's codes
+# unchanged (doc/design_notes.rst, CI time on the drawn core). The raw-threshold bisections,
+# which read the first decision after the operating point, keep 20 ps.
+TMAX = "200p"
+
+
 def run_transient(text, name, info, stop, saved):
     """Close a deck with one transient that writes the saved nodes, run it, read them back."""
     text += f"""
 .option method=gear
 .save {saved}
-.tran 10p {stop:.6e} 0 20p
+.tran 10p {stop:.6e} 0 {TMAX}
 .control
 set wr_singlescale
 set wr_vecnames
