@@ -164,6 +164,8 @@ CI time on the drawn core
 
    With the 100 ps step, the bisection trials at ten times the pattern's step and the raw bisections at 100 ps, ``make all`` and ``signoff run signoff/suklat.toml`` took 24 min 14 s on the 8 cores (169 min of CPU), the planted fault not yet being run. The offset bench took about 245 s a run, delay_slow 240 s, delay_fast 172 s, trim 150 s and the function bench 260 s; the three function runs start last and run alone for their last 170 s. The three block configurations take 44 s together.
 
+   With these settings (200 ps in the offset and function transients, 20 ps in the raw bisections, the bisection trials at twice the pattern's step), ``.ci/run`` on a clean clone of main with an empty HOME took 1598 s (26.6 min, 176 min of CPU) and ended green, each configuration in SIGNOFF OPEN or PASS: 1391 s of specification rows, 140 s for the planted fault, 31 measurement tests, and the three block configurations with DRC clean and LVS matched (preamp_noise 0.30 to 0.42 mV rms and latch_function 0 on the extracted blocks). Its rows read delay_fast 0.215 to 0.657 ns, delay_slow 0.231 to 0.599 ns (0.254 ns at fast_hot, 85 C), the same offset codes and residuals as the 100 ps run above, and all other figures as listed in the README.
+
 Residual on the drawn core
    In the same run, the fast-range residual on the extracted blocks read 1.65 mV at fast_hot, sample 3, over the 1.5 mV limit, and 1.35, 1.25 and 1.25 mV on the samples with codes 63, 52 and 46. 1.65 mV is the end of the ramp: every 500 MHz decision of that ramp was 0, so the threshold lies above +1.6 mV. The residual grows with the code: it reads 0.85 to 1.65 mV on the six samples with codes of 22 to 63 (all positive, in all three corners) and 0.05 to 1.05 mV on the eleven with codes of -12 to 9, while the slow range, which decides at the calibration's own 125 MHz, stays at 0.65 mV or less. So at a large positive code the 500 MHz threshold lies above the 125 MHz threshold that the calibration trimmed. On the schematic the same difference was up to 0.8 mV (see the fast range's residual above). The likely cause is the wiring that the drawn DAC adds on its summing and cascode nodes (94 fF on sum), which the DAC's current must charge again after each equalising pulse; at 500 MHz that takes a larger share of the 1 ns reset. It was not confirmed by a run. The row stands in ``signoff/pending`` with this figure; no attempt on the drawn core has been made yet.
 
@@ -191,7 +193,7 @@ The delay rows were open on the first circuit; each attempt is recorded here wit
 3. Slow-range load raised from 7.8 to 11 kohm in a scratch copy, to give the pMOS DAC more headroom at full code: after a 0.5 V overload the preamplifier's output difference still drifted by about 20 mV through the following 4 ns reset phase, so the change was not kept. The threshold at that load was not measured.
 4. The faster circuit above (pin-clocked latch, NAND latch on lp and ln, cascoded nMOS DAC, degenerated slow tail). ``signoff sim signoff/suklat.toml delay_fast delay_slow --corner typical,slow_cold,fast_hot`` on the schematic, each at -20, 27 and 85 C, at code zero and at full code of either side, every 1 mV input after 0.5 V of the other sign: no wrong decision; delay_fast 0.20 to 0.54 ns (worst 0.541 ns at slow_cold, -20 C, full code, side 0) and delay_slow 0.20 to 0.53 ns (worst 0.526 ns at slow_cold, 85 C). Both rows are met on the schematic; the 0.55 ns target for delay_fast at slow_cold, which leaves 0.15 ns for extraction, is met with 9 ps to spare. No layout is drawn yet, so no extracted figure exists.
 
-5. The drawn core (preamplifier, latch and DAC extracted by Magic and merged, with 4u x 4u MIM capacitors), ``make all`` and ``signoff run signoff/suklat.toml``: delay_fast 0.215 to 0.657 ns (worst at slow_cold, -20 C), met; delay_slow 0.231 to 0.593 ns except fast_hot, 85 C, where a bisection trial at ten times the pattern's step set the full-code threshold 0.41 mV low and one 1 mV decision failed. With the trials back at twice the pattern's step, that point read 0.254 ns with no wrong decision (``signoff sim signoff/suklat.toml delay_slow --corner fast_hot --at temp=85``). The 0.55 ns target for delay_fast at slow_cold, set to leave room for extraction, is missed by 0.11 ns on the extracted core, inside the 0.7 ns limit. At the crossing ff_res_wcs delay_slow fails (see crossings above).
+5. The drawn core (preamplifier, latch and DAC extracted by Magic and merged, with 4u x 4u MIM capacitors), ``make all`` and ``signoff run signoff/suklat.toml``: delay_fast 0.215 to 0.657 ns (worst at slow_cold, -20 C), met; delay_slow 0.231 to 0.599 ns except fast_hot, 85 C, where, in the run before CI, a bisection trial at ten times the pattern's step set the full-code threshold 0.41 mV low and one 1 mV decision failed. With the trials back at twice the pattern's step, that point read 0.254 ns with no wrong decision (``signoff sim signoff/suklat.toml delay_slow --corner fast_hot --at temp=85``, and again in the CI run). The 0.55 ns target for delay_fast at slow_cold, set to leave room for extraction, is missed by 0.11 ns on the extracted core, inside the 0.7 ns limit. At the crossing ff_res_wcs delay_slow fails (see crossings above).
 
 Stretch row: kickback
 ---------------------

@@ -16,7 +16,7 @@ Suklat is an offset-trimmed sense-amplifier comparator for the baseband ADC of a
 
 ## Results
 
-The "extracted" columns come from one `make all` and `signoff run signoff/suklat.toml` on the drawn core: the preamplifier, the latch and the DAC extracted by Magic with their parallel fingers merged (`make pex`), the bias block and the output latch from their schematics (the sign-off therefore labels the rows "on the schematic"). That run, recorded in `doc/design_notes.rst` (CI time on the drawn core), had the offset and function benches at a 100 ps largest step, where CI now takes 200 ps; the codes came out the same at both. The "schematic" column is the run of the whole schematic before the blocks were drawn. Each comes from `signoff sim` or `signoff run` at typical, slow_cold (ss, 1.08 V, -20 C) and fast_hot (ff, 1.32 V, 85 C), with the delay, trim and noise benches also at -20, 27 and 85 C at each corner and the offset bench over six fixed-seed mismatch samples a corner. "typical" is the typical corner at 27 C; "worst" is the worst over all of those runs. No figure comes from the model, which is not built yet. A limit that is not met is listed in `signoff/pending`.
+The "extracted" columns come from the `.ci/run` on a clean clone that is recorded in `doc/design_notes.rst` (CI time on the drawn core): `signoff run` on the drawn core, with the preamplifier, the latch and the DAC extracted by Magic with their parallel fingers merged (`make pex`), and the bias block and the output latch from their schematics (the sign-off therefore labels the rows "on the schematic"). The block rows come from the same run of `signoff/suklat_preamp.toml` and `signoff/suklat_latch.toml`. The "schematic" column is the run of the whole schematic before the blocks were drawn. Each comes from `signoff sim` or `signoff run` at typical, slow_cold (ss, 1.08 V, -20 C) and fast_hot (ff, 1.32 V, 85 C), with the delay, trim and noise benches also at -20, 27 and 85 C at each corner and the offset bench over six fixed-seed mismatch samples a corner. "typical" is the typical corner at 27 C; "worst" is the worst over all of those runs. No figure comes from the model, which is not built yet. A limit that is not met is listed in `signoff/pending`.
 
 | row | extracted, typical | extracted, worst | schematic, worst | limit | status (extracted) |
 |---|---|---|---|---|---|
@@ -24,15 +24,15 @@ The "extracted" columns come from one `make all` and `signoff run signoff/suklat
 | stored codes with 20 mV at the gates, fast and slow | 124 and 124 | 108 (fast_hot) | 108 | over 100, sides differ | met |
 | range_change (2.5 mV decisions from the fourth cycle) | 0 | 0 | 0 | 0 | met |
 | delay_fast, 1 mV after 0.5 V, code zero and full code of either side | 0.344 ns | 0.657 ns (slow_cold, -20 C) | 0.541 ns | 0.7 ns | met |
-| delay_slow, the same pattern | 0.345 ns | 0.593 ns (slow_cold); fast_hot, 85 C: see below | 0.526 ns | 1.5 ns | met at 8 of 9 points in that run; 0.254 ns at the ninth when rerun with the bisection step CI uses |
-| residual_offset_fast | 0.15 to 1.25 mV | 1.65 mV (fast_hot, sample 3) | 1.15 mV | 1.5 mV | missed, pending |
+| delay_slow, the same pattern | 0.345 ns | 0.599 ns (slow_cold, 27 C) | 0.526 ns | 1.5 ns | met |
+| residual_offset_fast | 0.15 to 1.25 mV (six samples) | 1.65 mV (fast_hot, sample 3) | 1.15 mV | 1.5 mV | missed, pending |
 | residual_offset_slow | 0.05 to 0.25 mV | 0.65 mV (fast_hot) | 0.35 mV | 1.5 mV | met |
-| raw_offset_fast, raw_offset_slow (quoted) | -0.5 to 8.1, -0.05 to 7.7 mV | -2.2 to 10.6, -2.4 to 9.2 mV | -4.2 to 4.2 mV | none | quoted |
+| raw_offset_fast, raw_offset_slow (quoted) | -0.5 to 8.1, -0.1 to 7.7 mV | -2.2 to 10.6, -1.8 to 9.2 mV | -4.2 to 4.2 mV | none | quoted |
 | trim_range_fast, trim_range_slow | 39.8, 43.2 mV | 34.1, 37.1 mV (fast_hot, -20 C) | 34.1, 37.5 mV | at least 30 mV | met |
 | noise_fast (estimate from .noise) | 0.42 mV rms | 0.69 mV rms (fast_hot, 85 C) | 0.73 mV rms | 1.0 mV rms | met |
 | power_fast, power_slow | 0.759, 0.230 mW | typical only | 0.736, 0.224 mW | 1.0, 0.25 mW | met |
 | kickback (stretch) | 19.7 mV | 25.8 mV (fast_hot) | 23.9 mV | 2 mV | missed |
-| preamp_noise, the preamplifier alone (block row) | 0.31 mV rms (schematic) | 0.42 mV rms (extracted, 8u x 8u MIM) | 0.36 mV rms | 1.0 mV rms | met |
+| preamp_noise, the preamplifier alone (block row) | 0.35 mV rms | 0.42 mV rms (slow_cold, 85 C) | 0.36 mV rms | 1.0 mV rms | met |
 | latch_function, the latch alone (block row) | 0 | 0 | 0 | 0 | met |
 | logic bench, reset test, transitions after done | 0, 0, 0 | RTL, one run | 0 | 0 | met |
 
