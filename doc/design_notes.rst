@@ -167,7 +167,7 @@ CI time on the drawn core
    With these settings (200 ps in the offset and function transients, 20 ps in the raw bisections, the bisection trials at twice the pattern's step), ``.ci/run`` on a clean clone of main with an empty HOME took 1598 s (26.6 min, 176 min of CPU) and ended green, each configuration in SIGNOFF OPEN or PASS: 1391 s of specification rows, 140 s for the planted fault, 31 measurement tests, and the three block configurations with DRC clean and LVS matched (preamp_noise 0.30 to 0.42 mV rms and latch_function 0 on the extracted blocks). Its rows read delay_fast 0.215 to 0.657 ns, delay_slow 0.231 to 0.599 ns (0.254 ns at fast_hot, 85 C), the same offset codes and residuals as the 100 ps run above, and all other figures as listed in the README.
 
 Residual on the drawn core
-   In the same run, the fast-range residual on the extracted blocks read 1.65 mV at fast_hot, sample 3, over the 1.5 mV limit, and 1.35, 1.25 and 1.25 mV on the samples with codes 63, 52 and 46. 1.65 mV is the end of the ramp: every 500 MHz decision of that ramp was 0, so the threshold lies above +1.6 mV. The residual grows with the code: it reads 0.85 to 1.65 mV on the six samples with codes of 22 to 63 (all positive, in all three corners) and 0.05 to 1.05 mV on the eleven with codes of -12 to 9, while the slow range, which decides at the calibration's own 125 MHz, stays at 0.65 mV or less. So at a large positive code the 500 MHz threshold lies above the 125 MHz threshold that the calibration trimmed. On the schematic the same difference was up to 0.8 mV (see the fast range's residual above). The likely cause is the wiring that the drawn DAC adds on its summing and cascode nodes (94 fF on sum), which the DAC's current must charge again after each equalising pulse; at 500 MHz that takes a larger share of the 1 ns reset. It was not confirmed by a run. The row stands in ``signoff/pending`` with this figure; no attempt on the drawn core has been made yet.
+   In the same run, the fast-range residual on the extracted blocks read 1.65 mV at fast_hot, sample 3, over the 1.5 mV limit, and 1.35, 1.25 and 1.25 mV on the samples with codes 63, 52 and 46. 1.65 mV is the end of the ramp: every 500 MHz decision of that ramp was 0, so the threshold lies above +1.6 mV. The residual grows with the code: it reads 0.85 to 1.65 mV on the six samples with codes of 22 to 63 (all positive, in all three corners) and 0.05 to 1.05 mV on the eleven with codes of -12 to 9, while the slow range, which decides at the calibration's own 125 MHz, stays at 0.65 mV or less. So at a large positive code the 500 MHz threshold lies above the 125 MHz threshold that the calibration trimmed. On the schematic the same difference was up to 0.8 mV (see the fast range's residual above). The likely cause is the wiring that the drawn DAC adds on its summing and cascode nodes (94 fF on sum), which the DAC's current must charge again after each equalising pulse; at 500 MHz that takes a larger share of the 1 ns reset. ``signoff sim signoff/suklat.toml offset_ramp_125mhz --corner fast_hot --samples 6`` on the extracted blocks reads the same samples with the fast-range ramp at 125 MHz, with the same codes: 0.05 to 0.75 mV, and 0.45 and 0.15 mV at codes 39 and 63, where the 500 MHz ramp reads 1.65 and 1.25 mV. So the clock of the decisions, not the search, moves the threshold by 1.1 mV or more at those codes; that the DAC's wiring is the cause was not confirmed by a run. The row stands in ``signoff/pending`` with this figure; no attempt on the drawn core has been made yet.
 
 DAC step at the most significant carry
    ``signoff sim signoff/suklat.toml block_dac --corner typical --samples 6 --schematic`` prints the step from code 127 to 128 of each mismatch sample, less one LSB, on the schematic DAC: -2.86 to 2.37 LSB in the fast range and -3.65 to 3.07 LSB in the slow range, against an estimate from the unit's mismatch of 2.05 and 2.70 LSB (one sigma). A step under one LSB less than nothing makes the search at that carry non-monotonic, so a trimmed threshold near code 128 can be left up to about 3 LSB (0.45 mV) from zero. The units are 0.3u/1u; halving this error needs four times their area.
