@@ -78,7 +78,6 @@ def merge(text, cell, ports):
     out = []
     nets = set()
     groups = {}
-    order = []
     for line in logical_lines(text):
         head = line[:1].lower()
         if line.lower().startswith(".subckt"):
@@ -98,8 +97,7 @@ def merge(text, cell, ports):
         for key in DIFFUSION + ("w", "l"):
             if key not in values:
                 raise NetlistError(f"{name} has no {key}")
-        swapped = s < d
-        if swapped:
+        if s < d:
             d, s = s, d
             values["as"], values["ad"] = values["ad"], values["as"]
             values["ps"], values["pd"] = values["pd"], values["ps"]
@@ -108,7 +106,6 @@ def merge(text, cell, ports):
         key = (d, g, s, b, model, rest)
         if key not in groups:
             groups[key] = {"name": name, "sums": dict.fromkeys(DIFFUSION, 0.0), "count": 0}
-            order.append(key)
             out.append(key)
         group = groups[key]
         group["count"] += 1
@@ -131,8 +128,8 @@ def merge(text, cell, ports):
         others = " ".join(f"{k}={v}" for k, v in rest)
         multiplicity = f" m={n}" if n > 1 else ""
         lines.append(f"{group['name']} {d} {g} {s} {b} {model} {diffusion} {others}{multiplicity}")
-    before = sum(groups[k]["count"] for k in order)
-    return "\n".join(lines) + "\n", before, len(order)
+    before = sum(group["count"] for group in groups.values())
+    return "\n".join(lines) + "\n", before, len(groups)
 
 
 def main():
