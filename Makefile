@@ -6,7 +6,7 @@ COSIM := build/cosim/suklat_trim.vvp
 CONFIGS := $(wildcard signoff/*.toml)
 JOBS := $(shell nproc)
 
-.PHONY: all setup sim logic layout pex test pytest signoff pending offset-20 crossings clean
+.PHONY: all setup sim logic logic-sv flow plots layout pex test pytest signoff pending offset-20 crossings clean
 
 LOGIC_TB := build/logic/suklat_trim_tb.vvp
 LAYOUT := build/layout/suklat_preamp.gds build/layout/suklat_latch.gds build/layout/suklat_dac.gds
@@ -52,13 +52,21 @@ $(LOGIC_TB): benches/logic/suklat_trim_tb.sv $(LOGIC_SOURCES)
 	  $(STDCELL_V)/sg13g2_stdcell.v $(STDCELL_V)/sg13g2_udp.v 2>&1 | grep -v '^.*sorry: ifnone' || true
 	test -s $@
 
-# run the logic testbench
-logic: $(LOGIC_TB)
+# run the logic bench: the trim logic around the comparator model, in cocotb on Icarus
+logic:
+	python3 benches/logic/run_logic.py
+
+# run the SystemVerilog bench of the trim logic with its toy comparator
+logic-sv: $(LOGIC_TB)
 	vvp -n $(LOGIC_TB)
+
+# take the trim logic through the stock OpenROAD flow and time it at slow and fast
+flow:
+	python3 flow/run_flow.py
 
 # install the Python packages of the benches and tests
 setup:
-	python3 -m pip install -q --disable-pip-version-check numpy scipy pytest
+	python3 -m pip install -q --disable-pip-version-check numpy scipy pytest 'cocotb>=2.0,<3'
 
 # run the whole comparator at typical: calibration and decisions
 sim: setup all
@@ -99,6 +107,13 @@ crossings: setup all
 	    --out build/crossings/$${name}_blocks > build/crossings_$${name}_blocks.log 2>&1 & \
 	done; wait
 	tail -n 4 build/crossings_*.log
+
+# run the model bench at the three corners and draw the datasheet's plots, with the drawn core
+plots: setup all
+	python3 -m pip install -q --disable-pip-version-check matplotlib
+	signoff sim signoff/suklat.toml model --corner typical,slow_cold,fast_hot -j 3 --out build/model-runs
+	python3 scripts/datasheet_plots.py --runs build/model-runs/spec/model
+	klayout -zz -r scripts/layout_picture.py -rd out=doc/plots/layout_core.png
 
 pending:
 	@echo "== signoff/pending"; cat signoff/pending

@@ -134,9 +134,11 @@ module suklat_trim #(
                 end
 
                 // hold done low until calibrate has been seen low
+                // Both synchroniser stages must be low: a pulse that rose a cycle before the
+                // search ended is still only in cal_meta, and would otherwise start a second search.
                 RELEASE: begin
                     count <= '0;
-                    if (!cal_sync) state <= QUIET;
+                    if (!cal_sync && !cal_meta) state <= QUIET;
                 end
 
                 default: state <= IDLE;

@@ -1,0 +1,5 @@
+# Suklat global routing layers
+
+# Hold back 30% of each layer from global routing, which leaves detailed routing room and shortens it.
+set_global_routing_layer_adjustment $::env(MIN_ROUTING_LAYER)-$::env(MAX_ROUTING_LAYER) 0.3
+set_routing_layers -signal $::env(MIN_ROUTING_LAYER)-$::env(MAX_ROUTING_LAYER)
