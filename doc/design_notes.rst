@@ -199,3 +199,44 @@ Stretch row: kickback
 ---------------------
 
 On the first circuit the kickback bench read 2.5 mV at typical and 4.0 mV at fast_hot against 2 mV. The faster circuit reads 17.7, 11.6 and 23.9 mV at typical, slow_cold and fast_hot (same run as the delay rows): the 24u latch pair, clocked from the pin with a 32u tail, kicks the preamp outputs far harder, and part of that reaches the inputs through the preamp pair's gate-drain capacitance. Series resistors at the latch inputs and a preamp cascode both helped and both failed other rows (see above), so the stretch row stays missed.
+
+Model
+-----
+
+The model bench (``model``, ``model/model_bench.py`` with the equations in ``model/suklat_model.py``) simulates four things at each corner through the sign-off's netlists, with the preamplifier, the latch and the DAC extracted: a dc run of the whole comparator with the clock held low (the preamplifier's gain from a 1 mV step either side, the DAC's span at full code of either side, and the DAC unit's gm/Id from a 1% step of iref), the noise bench in each range (the slow range with its period and windows four times longer), the latch bench in each range at that range's preamplifier output common mode, and the comparator at code zero with 1, 3 and 10 mV after 0.5 V of the other sign. The offsets are drawn from the kit's Vth coefficient and the input pairs' areas in ``cells/``. The figures below come from ``signoff sim signoff/suklat.toml model --corner typical,slow_cold,fast_hot`` and gave the same figures in the ``signoff run`` of commit 7af6af7. Run one deck after another, the bench took 4 to 5 minutes a corner and ended that sign-off run last, about 5 minutes after every other row; it now runs the noise, latch and comparator decks of both ranges side by side after the dc run, which took 80 s at typical with the same figures.
+
+Latch decisions all 0 at fast_hot
+   The first latch runs timed 0.1 to 100 mV at the latch's input with one sign. At fast_hot every decision at 0.1 and 0.3 mV came out 0: the extracted latch has an offset of its own of that size. The latch runs now start at 1 mV and time each input with both signs, and the model takes the mean of the two delays.
+
+String cases in ngspice's control language
+   The dc run first chose its cases with ``if $case = p``. No case matched, so every run held the same input and code and the gain came out zero. The cases are numbered now.
+
+Delay against the transistors
+   The model's delay is the latch's delay at 100 mV (the clock and integration time) plus the regeneration time constant times the logarithm of the swing over the integrated input, the input times the preamplifier's gain and the latch's integration gain, with the time constant fitted to the latch at 1, 3.2 and 10 mV. Against the comparator at code zero it is 8.2% off at slow_cold, 10.7% at typical and 12.1% at fast_hot at worst (the slow range at 1 mV), so model_agreement is met at every corner. The model reads long at 16 of the 18 points, by 1.8 to 12.1%. The latch runs drive the latch from 2.3 kohm in both ranges, while the slow range's load is about four times larger. The slow range's agreement is within the same figures as the fast range's. An earlier fit over 0.1 to 10 mV with one sign read 17.1% long at slow_cold at 10 mV, where the latch's integration shortens with the input, which the model holds fixed.
+
+Residual of the model against the transistors
+   Over 10,000 draws with noise and majority voting, the model's residual has a sigma of 0.13 to 0.32 mV and reaches 1.36 mV at worst (fast_hot, slow range), and every draw is trimmed within 1.5 mV in both ranges. The model calibrates and decides at the same clock. It does not hold the shift of the fast range's threshold between the 125 MHz calibration and the 500 MHz decisions, which leaves 1.65 mV on one extracted sample at fast_hot (see the drawn core above). The model's trim yield is therefore an upper bound.
+
+Decision errors and metastability
+   With the noise estimate of each range, one 1 mV decision by a majority of five is wrong with a probability of 10^-3.26 at typical, 10^-7.22 at slow_cold and 10^-2.08 at fast_hot, where the noise is 0.69 mV rms in the fast range and 0.78 mV rms in the slow range. The probability that the delay exceeds 1 ns for an input uniform over 0.5 V either side is 10^-11.8 at typical and 10^-10.7 at fast_hot, but 10^-5.4 at slow_cold, where the time constant is 69 ps and the integration takes 365 ps. The metastability stretch row is missed at slow_cold.
+
+Fault that moves the model
+   The planted fault ``tail_feed_narrow`` writes the tail replica's feed device at a tenth of its width. At typical, ``signoff sim`` of the model in a patched copy gives a gain of 1.17 against 3.27 in the fast range, noise of 1.80 against 0.42 mV rms, a decision error rate of 10^-0.83 against 10^-3.26 and a trim yield of 95.6% against 100%. The noise bench reads 1.53 to 2.18 mV rms at typical against the 1.0 mV limit, so noise_fast catches it.
+
+Trim logic
+----------
+
+The logic bench (``make logic``) runs the RTL in Icarus under cocotb and drives it with decisions of the model's parts: 240 parts with noise and 60 without, each calibrated once, plus calibrate pulses of 1 to 40 cycles and one longer than a calibration, second pulses during a calibration, pulses across its end, resets in each search, and range changes in both directions. Each stored code is compared with the model's own search fed the same noise. The earlier bench with a fixed comparator in SystemVerilog stays as ``make logic-sv``.
+
+Second search from a held pulse
+   A calibrate pulse that rose one cycle before the search ended and was still high afterwards started a second calibration: the release state saw the first synchroniser stage's 1 not yet in the second, took cal as low, raised done for one cycle and then saw the rising edge. Pulses rising 2, 3 or 8 cycles before the end were right. The release state now waits for both synchroniser stages to be low. The bench then passes its 2645 checks.
+
+   With the model's typical figures and noise, the noisy parts' residuals span -3.7 to 3.3 LSB in the fast range and -4.2 to 3.6 LSB in the slow range, and the noise-free parts' -1.5 to 1.9 LSB. The planted fault ``majority_of_four`` (four votes needed out of five) gives 328 failures; without noise its codes do not change.
+
+Flow
+----
+
+``flow/run_flow.py`` takes the trim logic through the kit's stock OpenROAD flow at 500 MHz with the slow (1.08 V, 125 C) and fast (1.32 V, -40 C) libraries, then times the routed design at each corner alone with a 5% derate. It gives no DRC or antenna violation and a worst slack of 0.116 ns at the slow corner and 0.124 ns at the fast corner (2 min 10 s on three cores). The flow times both corners with its own extraction, which has one set of wire rules.
+
+Decision path at the slow corner
+   A trial of the flow with decision arriving 0.7 ns after the edge, the comparator's delay limit, and a one-cycle path missed by about 0.17 ns at the slow corner through the vote logic into the trial register. Changes of synthesis and placement moved it by 50 ps at most. The logic reads decision only while it calibrates, with clk at 125 MHz, so the constraints now give that input a four-cycle path.

@@ -7,6 +7,7 @@ import math
 import os
 import re
 import sys
+from concurrent.futures import ThreadPoolExecutor
 
 HERE = os.path.dirname(os.path.abspath(__file__))
 ROOT = os.path.dirname(HERE)
@@ -34,6 +35,7 @@ WINDOW = 5e-3
 HOLD_EVALUATIONS = 3
 YIELD_DRAWS = 10000
 SEED = 1
+PARALLEL_DECKS = 6
 CASES = ["p", "n", "full0", "full1", "iref"]
 
 
@@ -331,12 +333,22 @@ def main():
     print("running the dc characterisation ...", flush=True)
     dc = run_dc(info)
 
+    # run the noise, latch and delay decks of both ranges side by side
+    # Each is one single-threaded ngspice in its own folder. The model's rows come last in a
+    # sign-off run, when most workers are idle, and this takes the model from the end of CI.
+    print("running the noise, latch and comparator decks of both ranges ...", flush=True)
+    with ThreadPoolExecutor(max_workers=PARALLEL_DECKS) as pool:
+        jobs = {}
+        for name in RANGES:
+            jobs[name, "noise"] = pool.submit(run_noise, info, name)
+            jobs[name, "latch"] = pool.submit(run_latch, info, name, dc[name]["vocm"])
+            jobs[name, "delay"] = pool.submit(run_delays, info, name)
+        results = {key: job.result() for key, job in jobs.items()}
+
     ranges, errors, compared = {}, [], {}
     for name in RANGES:
-        print(f"running the {name} range's noise bench ...", flush=True)
-        noise = run_noise(info, name)
-        print(f"running the {name} range's latch bench ...", flush=True)
-        latch = run_latch(info, name, dc[name]["vocm"])
+        noise = results[name, "noise"]
+        latch = results[name, "latch"]
         tau, t_int, g_int = fit_latch(latch, vdd)
         rng = model.Range(tau=tau, t_int=t_int, g_int=g_int, gain=dc[name]["gain"], swing=vdd,
                           noise=noise, lsb=dc[name]["lsb"], unit_gm_id=dc[name]["unit_gm_id"],
@@ -351,8 +363,7 @@ def main():
         print(f"{name}: latch delays " + ", ".join(
             f"{dv * 1e3:g} mV {t * 1e12:.1f} ps" for dv, t in zip(LATCH_INPUTS, latch)))
 
-        print(f"running the {name} range's comparator at code zero ...", flush=True)
-        threshold, measured = run_delays(info, name)
+        threshold, measured = results[name, "delay"]
         predicted = [float(model.delay(od, rng)) for od in OVERDRIVES]
         for od, p, m in zip(OVERDRIVES, predicted, measured):
             print(f"{name} {od * 1e3:g} mV: model {p * 1e12:.1f} ps, transistors {m * 1e12:.1f} ps, "

@@ -16,33 +16,47 @@ Suklat is an offset-trimmed sense-amplifier comparator for the baseband ADC of a
 
 ## Results
 
-The "extracted" columns come from the `.ci/run` on a clean clone that is recorded in `doc/design_notes.rst` (CI time on the drawn core): `signoff run` on the drawn core, with the preamplifier, the latch and the DAC extracted by Magic with their parallel fingers merged (`make pex`), and the bias block and the output latch from their schematics (the sign-off therefore labels the rows "on the schematic"). The block rows come from the same run of `signoff/suklat_preamp.toml` and `signoff/suklat_latch.toml`. The "schematic" column is the run of the whole schematic before the blocks were drawn. Each comes from `signoff sim` or `signoff run` at typical, slow_cold (ss, 1.08 V, -20 C) and fast_hot (ff, 1.32 V, 85 C), with the delay, trim and noise benches also at -20, 27 and 85 C at each corner and the offset bench over six fixed-seed mismatch samples a corner. "typical" is the typical corner at 27 C; "worst" is the worst over all of those runs. No figure comes from the model, which is not built yet. A limit that is not met is listed in `signoff/pending`.
+The table gives every row of the specification at the three corners: typical (tt, 1.2 V, 27 C), slow_cold (ss, 1.08 V, -20 C) and fast_hot (ff, 1.32 V, 85 C), each the worst value toward its limit over -20, 27 and 85 C where the row runs there and over six fixed-seed mismatch samples for the offset rows. The transistor rows ("extracted core") run on the preamplifier, the latch and the DAC extracted by Magic with their parallel fingers merged (`make pex`), with the bias block and the output latch from their schematics, so the sign-off labels them "on the schematic". The model rows come from the model bench (`model/`), which takes its parameters at each corner from simulations of the same netlists and is compared with the transistors in model_agreement. The logic rows come from the cocotb bench of the trim logic around the model, in Icarus, and the flow rows from the trim logic routed by the kit's stock OpenROAD flow (`flow/`). A row that is not met is listed in `signoff/pending`; the datasheet (`doc/datasheet.rst`) explains each one.
 
-| row | extracted, typical | extracted, worst | schematic, worst | limit | status (extracted) |
-|---|---|---|---|---|---|
-| function (wrong or missing decisions) | 0 | 0 | 0 | 0 | met |
-| stored codes with 20 mV at the gates, fast and slow | 124 and 124 | 108 (fast_hot) | 108 | over 100, sides differ | met |
-| range_change (2.5 mV decisions from the fourth cycle) | 0 | 0 | 0 | 0 | met |
-| delay_fast, 1 mV after 0.5 V, code zero and full code of either side | 0.344 ns | 0.657 ns (slow_cold, -20 C) | 0.541 ns | 0.7 ns | met |
-| delay_slow, the same pattern | 0.345 ns | 0.599 ns (slow_cold, 27 C) | 0.526 ns | 1.5 ns | met |
-| residual_offset_fast | 0.15 to 1.25 mV (six samples) | 1.65 mV (fast_hot, sample 3) | 1.15 mV | 1.5 mV | missed, pending |
-| residual_offset_slow | 0.05 to 0.25 mV | 0.65 mV (fast_hot) | 0.35 mV | 1.5 mV | met |
-| raw_offset_fast, raw_offset_slow (quoted) | -0.5 to 8.1, -0.1 to 7.7 mV | -2.2 to 10.6, -1.8 to 9.2 mV | -4.2 to 4.2 mV | none | quoted |
-| trim_range_fast, trim_range_slow | 39.8, 43.2 mV | 34.1, 37.1 mV (fast_hot, -20 C) | 34.1, 37.5 mV | at least 30 mV | met |
-| noise_fast (estimate from .noise) | 0.42 mV rms | 0.69 mV rms (fast_hot, 85 C) | 0.73 mV rms | 1.0 mV rms | met |
-| power_fast, power_slow | 0.759, 0.230 mW | typical only | 0.736, 0.224 mW | 1.0, 0.25 mW | met |
-| kickback (stretch) | 19.7 mV | 25.8 mV (fast_hot) | 23.9 mV | 2 mV | missed |
-| preamp_noise, the preamplifier alone (block row) | 0.35 mV rms | 0.42 mV rms (slow_cold, 85 C) | 0.36 mV rms | 1.0 mV rms | met |
-| latch_function, the latch alone (block row) | 0 | 0 | 0 | 0 | met |
-| logic bench, reset test, transitions after done | 0, 0, 0 | RTL, one run | 0 | 0 | met |
+<!-- results: scripts/results_table.py -->
+Written by `scripts/results_table.py` from the `signoff run signoff/suklat.toml` of commit 7af6af7.
 
-At the crossings (`make crossings`, once, on the drawn core) delay_fast reads 0.21 to 0.65 ns and delay_slow 0.23 to 0.61 ns, except at ff with wcs resistors and capacitors, where delay_slow makes wrong 1 mV decisions after 0.5 V at full code; that case is listed in `signoff/pending`. The raw offsets of the extracted run span more than those of the schematic run because the extracted netlist draws other mismatch values for the same seeds.
+| row | source | typical | slow_cold | fast_hot | limit | status |
+|---|---|---|---|---|---|---|
+| delay_fast | extracted core | 0.376 | 0.6574 | 0.3514 | at most 0.7 ns | met |
+| delay_slow | extracted core | 0.3569 | 0.5993 | 0.2538 | at most 1.5 ns | met |
+| residual_offset_fast | extracted core | 1.25 | 1.25 | 1.65 | at most 1.5 mV | missed |
+| residual_offset_slow | extracted core | 0.25 | 0.25 | 0.65 | at most 1.5 mV | met |
+| raw_offset_fast | extracted core | -0.5371 to 8.057 | -0.3418 to 6.689 | -2.197 to 10.6 | none | quoted |
+| raw_offset_slow | extracted core | -0.1465 to 7.666 | -0.1465 to 6.689 | -1.807 to 9.229 | none | quoted |
+| trim_range_fast | extracted core | 35.86 | 37.58 | 34.1 | at least 30 mV | met |
+| trim_range_slow | extracted core | 40.16 | 42.85 | 37.15 | at least 30 mV | met |
+| noise_fast | extracted core | 0.476 | 0.2957 | 0.6872 | at most 1.0 mV rms | met |
+| power_fast | extracted core | 0.7587 | typical only | typical only | at most 1.0 mW | met |
+| power_slow | extracted core | 0.2301 | typical only | typical only | at most 0.25 mW | met |
+| function_typical | extracted core | 0 | typical only | typical only | at most 0 | met |
+| function | extracted core | 0 | 0 | 0 | at most 0 | met |
+| range_change | extracted core | 0 | 0 | 0 | at most 0 | met |
+| model_agreement | model | 10.73 | 8.2 | 12.14 | at most 20 % | met |
+| decision_error_rate | model | -3.26 | -7.22 | -2.081 | none | quoted |
+| trim_yield | model | 100 | 100 | 100 | none | quoted |
+| kickback | extracted core | 19.67 | 13.12 | 25.84 | at most 2 mV | missed (stretch) |
+| metastability | model | -11.77 | -5.361 | -10.69 | at most -9 | missed (stretch) |
+| logic_bench | RTL | 0 | one run | one run | at most 0 | met |
+| logic_reset | RTL | 0 | one run | one run | at most 0 | met |
+| logic_quiet | RTL | 0 | one run | one run | at most 0 | met |
+| flow_violations | routed logic | 0 | one run | one run | at most 0 | met |
+| flow_slack_slow | routed logic | 0.1161 | one run | one run | at least 0 ns | met |
+| flow_slack_fast | routed logic | 0.124 | one run | one run | at least 0 ns | met |
+<!-- end of results -->
 
-The datasheet in `doc/datasheet.rst` describes operation, and `doc/design_notes.rst` records the crossings, the 20-sample runs and every design failure. After a run, every figure is in `build/signoff/suklat/report.json`.
+The drawn blocks are also judged alone: `signoff/suklat_preamp.toml` and `signoff/suklat_latch.toml` pass DRC, LVS and their one row each (preamp_noise, latch_function), and `signoff/suklat_dac.toml` passes DRC and LVS with its loop row open (the DAC has no loop). At the crossings (`make crossings`, once) delay_fast reads 0.21 to 0.65 ns and delay_slow 0.23 to 0.61 ns, except at ff with wcs resistors and capacitors, where delay_slow makes wrong 1 mV decisions after 0.5 V at full code; that case is listed in `signoff/pending`.
+
+`doc/design_notes.rst` records the crossings, the 20-sample runs, the model's agreement and every design failure. After a run, every figure is in `build/signoff/suklat/report.json`.
 
 ## Set-up and use
 
-You need the machine's ngspice 45 with the IHP SG13G2 kit under `$PDK_ROOT`, Icarus Verilog 13 and the sign-off tool `signoff`, which this project needs but does not contain. The first command installs the Python packages, builds the trim logic for d_cosim and runs the whole comparator at typical: reset, one calibration and a pattern of decisions in both ranges, printing the stored codes and the error counts.
+You need the machine's ngspice 45 with the IHP SG13G2 kit under `$PDK_ROOT`, Icarus Verilog 13, Magic, OpenROAD-flow-scripts under `$FLOW_HOME` and the sign-off tool `signoff`, which this project needs but does not contain. The first command installs the Python packages (numpy, scipy, pytest and cocotb), draws and extracts the core, builds the trim logic for d_cosim and runs the whole comparator at typical: reset, one calibration and a pattern of decisions in both ranges, printing the stored codes and the error counts.
 
     make sim
 
@@ -50,7 +64,7 @@ The second command runs the measurement tests, then `signoff run` on every confi
 
     make test
 
-Two more targets run outside CI: `make offset-20` runs the offset bench on 20 mismatch samples at slow_cold and at fast_hot, and `make crossings` runs the delay and block benches at the crossings of the ranges (`benches/crossings.toml`).
+Other targets run parts alone: `make logic` runs the logic bench, `make flow` the OpenROAD flow of the trim logic, and `make plots` the model bench at the three corners and the datasheet's plots (it installs matplotlib). Two run outside CI: `make offset-20` runs the offset bench on 20 mismatch samples at slow_cold and at fast_hot, and `make crossings` runs the delay and block benches at the crossings of the ranges (`benches/crossings.toml`). `scripts/results_table.py` writes the table above and the datasheet's from the `spec/values.csv` of a `signoff run`.
 
 Only a run whose last line reads SIGNOFF PASS is signed off. While items stand in `signoff/pending`, the run ends in SIGNOFF OPEN.
 
@@ -79,8 +93,11 @@ A rising edge on cal, at least two clock cycles wide, starts one calibration of 
 |---|---|
 | cells/ | one SPICE subcircuit a block, and the core that wires them |
 | rtl/ | the trim logic |
-| benches/ | ngspice testbenches, the d_cosim wrapper and the logic testbench |
-| scripts/ | command benches and the measurements that the benches print |
+| benches/ | ngspice testbenches, the d_cosim wrapper and the logic testbenches |
+| scripts/ | command benches, the measurements that the benches print, and the datasheet's plots and table |
+| model/ | the comparator model and its bench |
+| flow/ | the OpenROAD flow of the trim logic, its constraints and hooks |
+| layout/ | the Magic scripts that draw and extract the core |
 | signoff/ | the sign-off configuration, the locked limits and the open items |
 | tests/ | tests of the measurement scripts, their cases, and the planted faults |
-| doc/ | datasheet, design review and design notes |
+| doc/ | datasheet with its plots, design review and design notes |
