@@ -126,11 +126,24 @@ def trim_search(threshold, noise, rng_draw, count, votes=VOTES):
 
 
 # mismatch draws
-def unit_errors(count, rng, rng_draw, units=2 ** BITS - 1):
-    """Relative current error of every DAC unit of every part."""
-    vt = rng_draw.normal(0.0, rng.sigma_unit_vt, (count, units))
-    beta = rng_draw.normal(0.0, rng.sigma_unit_beta, (count, units))
-    return vt, beta
+def draw_parts(ranges, count, rng_draw):
+    """Offset and DAC bit weights of count parts in every range.
+
+    The preamplifier pair and the DAC units are the same devices in every range, so
+    their draws are shared; the latch's offset reaches the input through each range's
+    own gain.
+    """
+    units = 2 ** BITS - 1
+    pair = rng_draw.normal(0.0, 1.0, count)
+    latch = rng_draw.normal(0.0, 1.0, count)
+    vt = rng_draw.normal(0.0, 1.0, (count, units))
+    beta = rng_draw.normal(0.0, 1.0, (count, units))
+    parts = {}
+    for name, rng in ranges.items():
+        offset = rng.sigma_pair * pair + rng.sigma_latch * latch / rng.gain
+        weights = bit_weights(vt * rng.sigma_unit_vt, beta * rng.sigma_unit_beta, rng)
+        parts[name] = offset, weights
+    return parts
 
 
 def bit_weights(vt, beta, rng):
@@ -155,24 +168,12 @@ def make_threshold(offset, weights, lsb):
 
 
 def trim_yield(ranges, count, seed, limit=1.5e-3, votes=VOTES):
-    """Share of parts trimmed within limit in every range, and each range's residuals.
-
-    ranges maps a name to its Range. The preamplifier pair and the DAC units are
-    the same devices in every range, so their draws are shared; the latch's
-    offset reaches the input through each range's own gain.
-    """
+    """Share of parts trimmed within limit in every range, and each range's residuals."""
     rng_draw = np.random.default_rng(seed)
-    pair = rng_draw.normal(0.0, 1.0, count)
-    latch = rng_draw.normal(0.0, 1.0, count)
-    first = next(iter(ranges.values()))
-    vt, beta = unit_errors(count, first, rng_draw)
-    vt /= first.sigma_unit_vt
-    beta /= first.sigma_unit_beta
     good = np.ones(count, dtype=bool)
     residuals = {}
-    for name, rng in ranges.items():
-        offset = rng.sigma_pair * pair + rng.sigma_latch * latch / rng.gain
-        weights = bit_weights(vt * rng.sigma_unit_vt, beta * rng.sigma_unit_beta, rng)
+    for name, (offset, weights) in draw_parts(ranges, count, rng_draw).items():
+        rng = ranges[name]
         threshold = make_threshold(offset, weights, rng.lsb)
         side, magnitude = trim_search(threshold, rng.noise, rng_draw, count, votes)
         residual = threshold(side, magnitude)
@@ -202,21 +203,15 @@ class Part:
     def __init__(self, ranges, seed):
         self.ranges = ranges
         self.rng_draw = np.random.default_rng(seed)
-        pair = self.rng_draw.normal()
-        latch = self.rng_draw.normal()
-        first = next(iter(ranges.values()))
-        vt, beta = unit_errors(1, first, self.rng_draw)
-        self.offset, self.weights = {}, {}
-        for name, rng in ranges.items():
-            self.offset[name] = rng.sigma_pair * pair + rng.sigma_latch * latch / rng.gain
-            self.weights[name] = bit_weights(vt / first.sigma_unit_vt * rng.sigma_unit_vt,
-                                             beta / first.sigma_unit_beta * rng.sigma_unit_beta, rng)[0]
+        drawn = draw_parts(ranges, 1, self.rng_draw)
+        self.offset = {name: float(offset[0]) for name, (offset, _) in drawn.items()}
+        self.weights = {name: weights[0] for name, (_, weights) in drawn.items()}
+        self.thresholds = {name: make_threshold(offset, weights, ranges[name].lsb)
+                           for name, (offset, weights) in drawn.items()}
 
     def threshold(self, name, side, magnitude):
         """Threshold in V at a sign-magnitude code."""
-        bits = (magnitude >> np.arange(BITS)) & 1
-        shift = self.ranges[name].lsb * float((bits * self.weights[name]).sum())
-        return self.offset[name] - (shift if side else -shift)
+        return float(self.thresholds[name](np.array([int(side)]), np.array([int(magnitude)]))[0])
 
     def decide(self, name, side, magnitude, vin=0.0):
         """One decision, 1 when the input lies above the threshold, with noise."""
@@ -225,7 +220,5 @@ class Part:
 
     def search(self, name, votes=VOTES):
         """The trim search of this part alone, with its own noise; returns (side, magnitude)."""
-        def threshold(side, magnitude):
-            return np.array([self.threshold(name, int(side[0]), int(magnitude[0]))])
-        side, magnitude = trim_search(threshold, self.ranges[name].noise, self.rng_draw, 1, votes)
+        side, magnitude = trim_search(self.thresholds[name], self.ranges[name].noise, self.rng_draw, 1, votes)
         return int(side[0]), int(magnitude[0])
