@@ -46,12 +46,12 @@ Ports
 Operation
 ---------
 
-Clock high evaluates and clock low resets. The latch's tail is switched by the clock pin itself, so evaluation starts at your clock edge; drive clk with an edge of 50 ps or faster. q and qb reach full swing within 0.7 ns of the rising edge and hold until the next decision, so you can sample them on the falling edge of clk. The fast range (slow = 0) runs the preamplifier with a tail of about 280 uA. The slow range (slow = 1) degenerates the same tail to about 57 uA. Both ranges keep their bias on, so a range change needs no new calibration: the logic loads that range's stored code at once, and decisions are valid from the fourth cycle of the new range.
+Clock high evaluates and clock low resets. The latch's tail is switched by the clock pin itself, so evaluation starts at your clock edge; drive clk with an edge of 50 ps or faster. q and qb reach full swing within 0.7 ns of the rising edge and hold until the next decision, so you can sample them on the falling edge of clk. The fast range (slow = 0) runs the preamplifier with a tail of about 280 uA. The slow range (slow = 1) degenerates the same tail to about 57 uA (both from the preamplifier bench on the schematic at typical). Both ranges keep their bias on, so a range change needs no new calibration: the logic loads that range's stored code at once, and decisions are valid from the fourth cycle of the new range.
 
 Calibration
 -----------
 
-Hold the inputs at the same voltage and give a rising edge on cal, at least two cycles wide, with clk at 125 MHz. The logic closes the input short, which ties inp to inn behind the pins. A difference at your source still reaches the gates, scaled by the short's share of the 200 ohm legs (0.12 at typical, 0.18 at slow_cold and 0.09 at fast_hot). For each range in turn, the fast one first, the logic sets the side bit and then magnitude bits 7 to 0, each by a majority of five decisions taken after a wait of four cycles. A calibration takes 2 x 9 x 9 cycles, about 1.3 us at 125 MHz. Done rises once both codes are stored and cal has been seen low, and the logic's clock gate stays closed until the next rising edge on cal. A pulse that rises while a calibration runs is ignored. Reset clears both codes and done at once.
+Hold the inputs at the same voltage and give a rising edge on cal, at least two cycles wide, with clk at 125 MHz. The logic closes the input short, which ties inp to inn behind the pins. A difference at your source still reaches the gates, scaled by the short's share of the 200 ohm legs (0.12 at typical, 0.18 at slow_cold and 0.09 at fast_hot, cal_share of the function bench on the extracted core in the CI run of commit edf4dd8). For each range in turn, the fast one first, the logic sets the side bit and then magnitude bits 7 to 0, each by a majority of five decisions taken after a wait of four cycles. A calibration takes 2 x 9 x 9 cycles, about 1.3 us at 125 MHz. Done rises once both codes are stored and cal has been seen low, and the logic's clock gate stays closed until the next rising edge on cal. A pulse that rises while a calibration runs is ignored. Reset clears both codes and done at once.
 
 One LSB of the DAC moves the threshold by about 0.15 mV in either range at typical (0.153 and 0.155 mV in the model bench's dc run). The full code of either side moves it by at least 34 mV at every corner (trim rows below).
 

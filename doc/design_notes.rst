@@ -223,6 +223,9 @@ Decision errors and metastability
 Fault that moves the model
    The planted fault ``tail_feed_narrow`` writes the tail replica's feed device at a tenth of its width. At typical, ``signoff sim`` of the model in a patched copy gives a gain of 1.17 against 3.27 in the fast range, noise of 1.80 against 0.42 mV rms, a decision error rate of 10^-0.83 against 10^-3.26 and a trim yield of 95.6% against 100%. The noise bench reads 1.53 to 2.18 mV rms at typical against the 1.0 mV limit, so noise_fast catches it.
 
+Figures of two builds
+   The CI run of commit edf4dd8 on a clean clone read model_agreement 12.74% at fast_hot against 12.14% in the run of commit 7af6af7, with the same sources of the model's netlists. Three more figures moved: residual_offset_fast at slow_cold, sample 6, by one 0.1 mV ramp step, trim_range_slow at fast_hot, 85 C, by 0.04 mV, and power_slow in the seventh digit. Magic writes the extracted coupling capacitors in another order in each build, so ngspice orders its matrix differently and the bisections can end one step apart. The results tables name the run that they come from. The extracted netlists are not yet written in a fixed order.
+
 Trim logic
 ----------
 
