@@ -160,7 +160,7 @@ def run_noise(info, name):
     scale = setting["period"] / RANGES["fast"]["period"]
     edits = [
         (".include ../cells/suklat_core.spice", deck.header_lines(info)),
-        (".include suklat_fixture.inc", deck.fixture(info["vdd"], "pulse(0 {vdd} {tclk/2} 50p 50p {tclk/2-50p} {tclk})")),
+        (".include suklat_fixture.inc", deck.fixture(info["vdd"])),
         (".include suklat_controls.inc", ".include " + os.path.join(ROOT, "benches", "suklat_controls.inc")),
         (".param tclk=2n slowbit=0", f".param tclk={setting['period']:.3g} slowbit={setting['slow']}"),
         (".tran 2p 10n 0 4p", f".tran 2p {10e-9 * scale:.3g} 0 4p"),
@@ -252,7 +252,7 @@ def delay_deck(info, name):
     return f"""* Suklat model, comparator delay at code zero
 {deck.header_lines(info)}
 .param tclk={period:.3g} slowbit={setting['slow']} sidebit=0 dall=0 vtest=0 vth=0 sel=0
-{deck.fixture(info["vdd"], "pulse(0 {vdd} {tclk/2} 50p 50p {tclk/2-50p} {tclk})")}
+{deck.fixture(info["vdd"])}
 .include {controls}
 VINP srcp 0 {source("+")}
 VINN srcn 0 {source("-")}

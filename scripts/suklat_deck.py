@@ -84,13 +84,13 @@ def step_pwl(events, initial):
     return pwl(points)
 
 
-def fixture(vdd, clock_source):
-    """The bench fixture, with its clock source replaced."""
+def fixture(vdd, clock_source=None):
+    """The bench fixture, with its clock source replaced where one is given."""
     path = os.path.join(ROOT, "benches", "suklat_fixture.inc")
     lines = []
     with open(path) as handle:
         for line in handle:
-            if line.startswith("VCLK "):
+            if clock_source is not None and line.startswith("VCLK "):
                 line = f"VCLK clksrc 0 {clock_source}\n"
             lines.append(line)
     return "".join(lines)
