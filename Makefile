@@ -9,33 +9,38 @@ JOBS := $(shell nproc)
 .PHONY: all setup sim logic logic-sv flow plots layout pex test pytest signoff pending offset-20 crossings clean
 
 LOGIC_TB := build/logic/suklat_trim_tb.vvp
-LAYOUT := build/layout/suklat_preamp.gds build/layout/suklat_latch.gds build/layout/suklat_dac.gds
-PEX := build/pex/suklat_preamp.spice build/pex/suklat_latch.spice build/pex/suklat_dac.spice
+BLOCKS := suklat_preamp suklat_latch suklat_dac
+LAYOUT := $(BLOCKS:%=build/layout/%.gds)
+PEX := $(BLOCKS:%=build/pex/%.spice)
 MAGICRC := $(PDK_ROOT)/ihp-sg13g2/libs.tech/magic/ihp-sg13g2.magicrc
+MAGIC := magic -dnull -noconsole -rcfile $(MAGICRC)
 
 all: $(COSIM) $(LOGIC_TB) $(LAYOUT) $(PEX)
 
-# draw the core blocks
-$(LAYOUT) &: layout/suklat_layout.tcl
+# draw one block
+build/layout/%.gds: layout/%.tcl layout/suklat_primitives.tcl
 	mkdir -p build/layout
-	rm -f $(LAYOUT)
-	magic -dnull -noconsole -rcfile $(MAGICRC) layout/suklat_layout.tcl < /dev/null > build/layout/magic.log 2>&1 \
-	  || { tail -20 build/layout/magic.log; exit 1; }
-	for gds in $(LAYOUT); do test -s $$gds || { echo "missing $$gds"; exit 1; }; done
+	rm -f $@
+	$(MAGIC) $< < /dev/null > build/layout/$*.log 2>&1 || { tail -20 build/layout/$*.log; exit 1; }
+	test -s $@ || { echo "missing $@"; exit 1; }
 
 layout: $(LAYOUT)
 
-# extract the drawn blocks and merge their parallel fingers, for the comparator's rows
-$(PEX) &: $(LAYOUT) layout/suklat_extract.tcl scripts/merge_parallel.py
-	rm -rf build/pex
-	mkdir -p build/pex
-	magic -dnull -noconsole -rcfile $(MAGICRC) layout/suklat_extract.tcl < /dev/null > build/pex/magic.log 2>&1 \
-	  || { tail -20 build/pex/magic.log; exit 1; }
-	for cell in suklat_preamp suklat_latch suklat_dac; do \
-	  python3 scripts/merge_parallel.py build/pex/$$cell.flat.spice cells/$$cell.spice build/pex/$$cell.spice || exit 1; \
-	done
+# extract one drawn block and merge its parallel fingers, for the comparator's rows
+build/pex/%.spice: build/layout/%.gds layout/suklat_extract.tcl scripts/merge_parallel.py cells/%.spice
+	rm -rf build/pex/$*
+	mkdir -p build/pex/$*
+	SUKLAT_CELL=$* $(MAGIC) layout/suklat_extract.tcl < /dev/null > build/pex/$*/magic.log 2>&1 \
+	  || { tail -20 build/pex/$*/magic.log; exit 1; }
+	python3 scripts/merge_parallel.py build/pex/$*/$*.flat.spice cells/$*.spice $@
+	python3 scripts/wiring.py $@ $(PAIRS_$*) > build/pex/$*.wiring || { rm -f $@; exit 1; }
 
+# print each block's wiring and its differential pairs
+PAIRS_suklat_preamp := inp:inn outp:outn
+PAIRS_suklat_latch := outp:outn lp:ln
+PAIRS_suklat_dac := outp:outn
 pex: $(PEX)
+	@for cell in $(BLOCKS); do echo "== $$cell wiring"; cat build/pex/$$cell.wiring; done
 
 # compile the trim logic for d_cosim
 # the cell library prints 'sorry' for its specify blocks; the functions are kept

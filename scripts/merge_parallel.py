@@ -7,7 +7,9 @@ by one. Fingers in parallel (same drain and source in either order, gate, bulk,
 model, w and l) are one device of multiplicity m: this writes them as one instance
 with m = their count and the mean of their diffusion areas and perimeters, so the
 junctions add up to the drawn ones. Capacitors, ports and everything else pass
-unchanged. The kit's models scale the mismatch with m*w*l, so a merged device
+unchanged, but in a fixed order: Magic writes its elements in another order in each
+build, which moves ngspice's matrix and the last step of a bisection, so the devices
+and then the capacitors are sorted by their nodes and values and renumbered. The kit's models scale the mismatch with m*w*l, so a merged device
 draws the mismatch of its whole area. Each transistor gets pre_layout=0, which
 takes the overlap and fringe capacitance that the extraction already holds out
 of the model, as in the sign-off's own extracted netlists.
@@ -105,31 +107,60 @@ def merge(text, cell, ports):
         rest += (("pre_layout", "0"),)
         key = (d, g, s, b, model, rest)
         if key not in groups:
-            groups[key] = {"name": name, "sums": dict.fromkeys(DIFFUSION, 0.0), "count": 0}
+            groups[key] = {"values": {k: [] for k in DIFFUSION}, "count": 0}
             out.append(key)
         group = groups[key]
         group["count"] += 1
         for k in DIFFUSION:
-            group["sums"][k] += number(values[k])
+            group["values"][k].append(number(values[k]))
     missing = [port for port in ports if port not in nets]
     if missing:
         raise NetlistError(f"no net of the layout is named {' '.join(missing)}")
     if not any(isinstance(item, str) and item.lower().startswith(".subckt") for item in out):
         raise NetlistError("the netlist holds no .subckt")
-    lines = []
+    devices, capacitors, others = [], [], []
     for item in out:
-        if not isinstance(item, tuple):
-            lines.append(item)
-            continue
-        d, g, s, b, model, rest = item
-        group = groups[item]
-        n = group["count"]
-        diffusion = " ".join(f"{k}={group['sums'][k] / n:.6g}" for k in DIFFUSION)
-        others = " ".join(f"{k}={v}" for k, v in rest)
-        multiplicity = f" m={n}" if n > 1 else ""
-        lines.append(f"{group['name']} {d} {g} {s} {b} {model} {diffusion} {others}{multiplicity}")
+        if isinstance(item, tuple):
+            d, g, s, b, model, rest = item
+            group = groups[item]
+            n = group["count"]
+            # sum in sorted order, so that the fingers' order cannot move the last digit
+            diffusion = " ".join(f"{k}={sum(sorted(group['values'][k])) / n:.6g}" for k in DIFFUSION)
+            others_text = " ".join(f"{k}={v}" for k, v in rest)
+            multiplicity = f" m={n}" if n > 1 else ""
+            devices.append(f"{d} {g} {s} {b} {model} {diffusion} {others_text}{multiplicity}")
+        elif item[:1].lower() == "x":
+            devices.append(item.split(None, 1)[1])
+        elif item[:1].lower() == "c":
+            capacitors.append(capacitor_key(item))
+        else:
+            others.append(item)
+    lines = fixed_order(others, devices, capacitors)
     before = sum(group["count"] for group in groups.values())
     return "\n".join(lines) + "\n", before, len(groups)
+
+
+def capacitor_key(line):
+    """Nodes in sorted order and value of one two-terminal capacitor line.
+
+    Magic ends a capacitor to a node that it takes as floating with a '$ **FLOATING' comment,
+    which is dropped.
+    """
+    words = line.split("$", 1)[0].split()
+    if len(words) != 4:
+        raise NetlistError(f"expected name, 2 nodes and a value: {line!r}")
+    first, second = sorted(words[1:3])
+    number(words[3])
+    return first, second, words[3]
+
+
+def fixed_order(others, devices, capacitors):
+    """Header, sorted and renumbered devices and capacitors, then the closing lines."""
+    closing = [line for line in others if line.lower().startswith(".ends")]
+    header = [line for line in others if not line.lower().startswith(".ends")]
+    lines = header + [f"X{index} {body}" for index, body in enumerate(sorted(devices))]
+    lines += [f"C{index} {a} {b} {value}" for index, (a, b, value) in enumerate(sorted(capacitors))]
+    return lines + closing
 
 
 def main():

@@ -10,6 +10,7 @@ import pytest
 HERE = os.path.dirname(os.path.abspath(__file__))
 sys.path.insert(0, os.path.join(os.path.dirname(HERE), "scripts"))
 
+import dac_settle_post  # noqa: E402
 import dac_settling_post  # noqa: E402
 import noise_post  # noqa: E402
 import offset_bench  # noqa: E402
@@ -225,3 +226,68 @@ def test_first_settled_both_orders():
     assert dac_settling_post.first_settled(np.array([2.0, 0.5, 0.1, 0.05])) == 3
     assert dac_settling_post.first_settled(np.array([0.1, 0.5, 2.0, 0.05])) == 4
     assert dac_settling_post.first_settled(np.array([1.0, 1.0])) == 3
+
+
+# DAC settling 4 ns after each code step
+
+def settling_record(tau, lsb=1e-3, codes=dac_settle_post.CODES, hold=dac_settle_post.HOLD):
+    """Output difference that moves to lsb times each code with time constant tau after its step."""
+    time = np.arange(0.0, len(codes) * hold, 10e-12)
+    difference = np.zeros_like(time)
+    for index in range(1, len(codes)):
+        start = index * hold
+        inside = time >= start
+        before, after = lsb * codes[index - 1], lsb * codes[index]
+        difference[inside] = after + (before - after) * np.exp(-(time[inside] - start) / tau)
+    return time, difference
+
+
+def test_dac_settle_error_of_a_known_exponential():
+    tau = 1e-9
+    errors, lsb = dac_settle_post.step_errors(*settling_record(tau))
+    assert lsb == pytest.approx(1e-3, rel=1e-6)
+    factor = math.exp(-4.0)
+    steps = list(zip(dac_settle_post.CODES, dac_settle_post.CODES[1:]))
+    for (before, after), error in zip(steps, errors):
+        assert error == pytest.approx(abs(after - before) * factor, rel=1e-3)
+
+
+def test_dac_settle_error_in_lsb_whatever_the_sign_and_scale():
+    time, difference = settling_record(1e-9)
+    base, _ = dac_settle_post.step_errors(time, difference)
+    halved, lsb = dac_settle_post.step_errors(time, -0.5 * difference)
+    assert lsb == pytest.approx(-0.5e-3, rel=1e-6)
+    assert halved == pytest.approx(base, rel=1e-9)
+
+
+def test_dac_settle_a_slower_step_reads_twice_the_error():
+    fast = dac_settle_post.step_errors(*settling_record(1e-9))[0]
+    slow = dac_settle_post.step_errors(*settling_record(4e-9 / (4.0 - math.log(2.0))))[0]
+    assert slow == pytest.approx([2 * value for value in fast], rel=1e-3)
+
+
+def test_dac_settle_worst_of_runs_in_either_order(tmp_path, monkeypatch, capsys):
+    time, quick = settling_record(0.5e-9)
+    _, late = settling_record(1.5e-9)
+    for order in ((quick, late, quick, quick), (late, quick, quick, quick)):
+        for (slow, side), difference in zip(dac_settle_post.RUNS, order):
+            with open(tmp_path / f"dac_settle_{slow}{side}", "w") as handle:
+                handle.write("time v(outp) v(outn)\n")
+                for t, value in zip(time[::20], difference[::20]):
+                    handle.write(f"{t:.6e} {value:.9e} 0\n")
+        monkeypatch.setenv("SIGNOFF_DIR", str(tmp_path))
+        dac_settle_post.main()
+        printed = capsys.readouterr().out
+        worst = float(printed.split("error_lsb = ")[1])
+        assert worst == pytest.approx(128 * math.exp(-4.0 / 1.5), rel=0.02)
+
+
+def test_dac_settle_missing_or_cut_runs_fail(tmp_path):
+    with pytest.raises(MeasureError):
+        read_wrdata(str(tmp_path / "dac_settle_00"))
+    time, difference = settling_record(1e-9)
+    cut = time < 3 * dac_settle_post.HOLD
+    with pytest.raises(MeasureError, match="stops"):
+        dac_settle_post.step_errors(time[cut], difference[cut])
+    with pytest.raises(MeasureError, match="nothing"):
+        dac_settle_post.step_errors(time, np.zeros_like(difference))
