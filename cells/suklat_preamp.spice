@@ -54,8 +54,8 @@ Xeq_p outp eq_b outn vdd sg13_lv_pmos w=12u l=0.13u ng=6 as=2.88p ad=2.28p ps=18
 
 * load the outputs with MIM
 * The capacitance dilutes the latch's common kick, so the code-dependent DAC capacitance on
-* one side turns less of it into a differential step. 4u x 4u (about 27 fF) per side, because
-* the drawn outputs carry about 80 fF of wiring; 8u x 8u slowed the outputs by half again.
+* one side turns less of it into a differential step. 4u x 4u (about 27 fF) per side, beside
+* about 13 fF of drawn wiring; 8u x 8u slowed the outputs by half again.
 Xcap_p outp vss cap_cmim w=4u l=4u
 Xcap_n outn vss cap_cmim w=4u l=4u
 

@@ -25,14 +25,20 @@ CQB qb 0 10f
 .control
 run
 let half = vddc/2
-meas tran tset trig v(lp) val=$&half fall=1 targ v(q) val=$&half rise=1
-meas tran treset trig v(ln) val=$&half fall=2 targ v(qb) val=$&half rise=1
+* time the second and third decisions, so that the state left by the operating point does not count
+meas tran tset trig v(lp) val=$&half td=4n fall=1 targ v(q) val=$&half td=4n rise=1
+meas tran treset trig v(ln) val=$&half td=8n fall=1 targ v(qb) val=$&half td=8n rise=1
 meas tran teq trig v(lp) val=$&half fall=1 targ v(eq) val=$&half td=4n rise=1
 meas tran eq_dip max v(eq) from=5.1n to=5.2n
+
+* hold the stored decision through the common dip: q low before 5.2 ns, q high before 9.2 ns
+meas tran q_rise max v(q) from=5.05n to=5.22n
+meas tran q_fall min v(q) from=9.05n to=9.22n
+let hold_dip_mv = max(q_rise, vddc - q_fall)*1e3
 let set_ps = tset*1e12
 let reset_ps = treset*1e12
 let eq_ps = teq*1e12
 let eq_dip_mv = eq_dip*1e3
-print set_ps reset_ps eq_ps eq_dip_mv
+print set_ps reset_ps eq_ps eq_dip_mv hold_dip_mv
 .endc
 .end
