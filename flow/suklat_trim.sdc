@@ -26,12 +26,12 @@ set_input_delay {*}$outside -min 0.0 $synchronous
 set_output_delay {*}$outside -max [expr {0.2 * $period}] [all_outputs]
 set_output_delay {*}$outside -min 0.0 [all_outputs]
 
-# decision arrives up to the comparator's 0.7 ns delay limit after the edge. The logic reads it
-# only while calibrating, with clk at 125 MHz, so it has four periods of 2 ns.
-set_input_delay {*}$outside -max 0.7 [get_ports decision]
-set_input_delay {*}$outside -min 0.0 [get_ports decision]
-set_multicycle_path -setup 4 -from [get_ports decision]
-set_multicycle_path -hold 3 -from [get_ports decision]
+# decision comes from the comparator, which the clk pin itself starts, so its delays count from
+# the edge at the port and not from the registers' later gated clock. It moves at the earliest
+# 78 ps after the edge (fast_hot, a large input) and at the latest at the 0.7 ns delay limit, and
+# is registered once, so its path is one period of the fast range's calibration clock.
+set_input_delay -clock clk -max 0.7 [get_ports decision]
+set_input_delay -clock clk -min 0.078 [get_ports decision]
 
 # rst_n is asynchronous and released through the two-stage synchroniser, so bound its
 # net to one period and drop the removal check.

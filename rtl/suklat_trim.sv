@@ -1,7 +1,8 @@
 // Suklat trim logic
 
 module suklat_trim #(
-    parameter int WAIT = 4
+    parameter int WAIT = 4,
+    parameter int GAP  = 16
 ) (
     input  logic       clk,
     input  logic       rst_n,
@@ -18,13 +19,14 @@ module suklat_trim #(
 );
 
     localparam int STEP = WAIT + 5;
-    localparam int COUNT_BITS = $clog2(STEP + 1);
+    localparam int COUNT_BITS = $clog2((STEP > GAP ? STEP : GAP) + 1);
 
-    typedef enum logic [1:0] {
-        IDLE    = 2'd0,
-        RUN     = 2'd1,
-        RELEASE = 2'd2,
-        QUIET   = 2'd3
+    typedef enum logic [2:0] {
+        IDLE    = 3'd0,
+        RUN     = 3'd1,
+        SWITCH  = 3'd2,
+        RELEASE = 3'd3,
+        QUIET   = 3'd4
     } state_t;
 
     // synchronise reset release
@@ -44,7 +46,7 @@ module suklat_trim #(
     logic   cal_last;
     logic   enable, gated_clk;
 
-    assign enable = (state == RUN) || (state == RELEASE) || (cal_sync != cal_last);
+    assign enable = (state == RUN) || (state == SWITCH) || (state == RELEASE) || (cal_sync != cal_last);
 
     sg13g2_lgcp_1 clock_gate (.GCLK(gated_clk), .CLK(clk), .GATE(enable));
 
@@ -57,12 +59,20 @@ module suklat_trim #(
     logic                  trial_side;
     logic [7:0]            trial;
 
+    logic decided;
     logic start, vote_now, last_vote, majority;
 
-    assign start     = cal_sync && !cal_last && (state != RUN);
+    assign start     = cal_sync && !cal_last && (state == IDLE || state == QUIET);
     assign vote_now  = count > COUNT_BITS'(WAIT);
     assign last_vote = count == COUNT_BITS'(STEP);
-    assign majority  = (votes + 3'(decision)) >= 3'd3;
+    assign majority  = (votes + 3'(decided)) >= 3'd3;
+
+    // register the decision
+    // The comparator's delay takes most of a 500 MHz cycle, so the votes read its decision one
+    // cycle later; a vote at an edge counts the evaluation that started two edges before.
+    always_ff @(posedge gated_clk or negedge reset_sync_n)
+        if (!reset_sync_n) decided <= 1'b0;
+        else               decided <= decision;
 
     always_ff @(posedge gated_clk or negedge reset_sync_n) begin
         if (!reset_sync_n) begin
@@ -93,7 +103,7 @@ module suklat_trim #(
                 end
 
                 RUN: begin
-                    if (vote_now && decision && !last_vote) votes <= votes + 3'd1;
+                    if (vote_now && decided && !last_vote) votes <= votes + 3'd1;
                     if (!last_vote) begin
                         count <= count + 1'b1;
                     end else begin
@@ -113,10 +123,11 @@ module suklat_trim #(
                                 trial[bit_index[2:0] - 3'd1] <= 1'b1;
                                 bit_index <= bit_index - 4'd1;
                             end else begin
-                                // store the code and move to the next range
+                                // store the code and hold the slow range while the clock changes
                                 if (range == 1'b0) begin
                                     code_fast  <= {trial_side, trial[7:1],
                                                    trial[0] && (majority == sign_zero)};
+                                    state      <= SWITCH;
                                     range      <= 1'b1;
                                     bit_index  <= 4'd8;
                                     trial_side <= 1'b0;
@@ -130,6 +141,19 @@ module suklat_trim #(
                                 end
                             end
                         end
+                    end
+                end
+
+                // wait for the 125 MHz clock, then search the slow range
+                // The receiver switches the clock and then lowers cal, so the slow search starts
+                // GAP edges after the fast code was stored, or once both synchroniser stages have
+                // seen cal low, whichever is later.
+                SWITCH: begin
+                    if (count != COUNT_BITS'(GAP)) begin
+                        count <= count + 1'b1;
+                    end else if (!cal_sync && !cal_meta) begin
+                        state <= RUN;
+                        count <= COUNT_BITS'(1);
                     end
                 end
 
@@ -148,11 +172,13 @@ module suklat_trim #(
 
     // drive the core
     assign done   = state == QUIET;
-    assign short  = state == RUN;
-    assign slow_a = (state == RUN) ? range : slow;
-    assign side   = (state == RUN) ? trial_side
+    logic searching;
+    assign searching = (state == RUN) || (state == SWITCH);
+    assign short  = searching;
+    assign slow_a = searching ? range : slow;
+    assign side   = searching ? trial_side
                   : (slow ? code_slow[8] : code_fast[8]);
-    assign d      = (state == RUN) ? trial
+    assign d      = searching ? trial
                   : (slow ? code_slow[7:0] : code_fast[7:0]);
 
 endmodule

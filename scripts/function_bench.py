@@ -9,10 +9,9 @@ sys.path.insert(0, os.path.dirname(os.path.abspath(__file__)))
 import suklat_deck as deck  # noqa: E402
 from suklat_measure import MeasureError, decisions  # noqa: E402
 
-SLOW_PERIOD = 8e-9
-FAST_PERIOD = 2e-9
-# 2 x 9 x 9 cycles and the start: done rises in cycle 172 of the timeline, 6 reset cycles included
-CAL_CYCLES = 170
+SLOW_PERIOD = deck.SLOW_PERIOD
+FAST_PERIOD = deck.FAST_PERIOD
+RESET_CYCLES = 6
 OFFSET = 20e-3
 
 # cycles after each range change: three to settle, two at 2.5 mV, then the pattern
@@ -22,13 +21,15 @@ PATTERN = [5e-3, -5e-3, 50e-3, -50e-3, 400e-3, -5e-3, 5e-3, -400e-3, 5e-3, -50e-
 SEGMENTS = [0, 1, 0, 1]
 
 
-def build_timeline(slow_offset):
-    """Bench timeline, with the slow pin moved slow_offset(period) into a segment."""
+def build_timeline(slow_offset, switch_edge):
+    """Bench timeline, with the slow pin moved slow_offset(period) into a segment.
+
+    Returns the timeline, the slow pin's events and the cal pulse as (rise, fall).
+    """
     line = deck.Timeline()
-    for _ in range(6):
+    for _ in range(RESET_CYCLES):
         line.add(SLOW_PERIOD, 0.0, "reset")
-    for _ in range(CAL_CYCLES):
-        line.add(SLOW_PERIOD, 0.0, "cal")
+    cal_pulse = deck.add_calibration(line, switch_edge)
     slow_events = []
     for slow in SEGMENTS:
         period = SLOW_PERIOD if slow else FAST_PERIOD
@@ -39,7 +40,7 @@ def build_timeline(slow_offset):
             line.add(period, value, "near")
         for value in PATTERN:
             line.add(period, value, "pattern")
-    return line, slow_events
+    return line, slow_events, cal_pulse
 
 
 def attenuation(info):
@@ -74,6 +75,8 @@ def main():
     parser = argparse.ArgumentParser()
     parser.add_argument("--shift-ps", type=float, default=None,
                         help="put rst_n, cal and slow edges on a clock edge, shifted by this much")
+    parser.add_argument("--switch-edge", type=int, default=deck.SWITCH_EDGE,
+                        help="first edge of the 125 MHz clock in the calibration")
     args = parser.parse_args()
     info = deck.corner()
     vdd, vcm = info["vdd"], info["vcm"]
@@ -84,14 +87,18 @@ def main():
 
     # place control edges mid low phase, or on a clock edge for the edge cases
     if args.shift_ps is None:
-        shift = {"rst": 18e-9, "cal": 50e-9}
-        line, slow_events = build_timeline(lambda period: 0.5e-9)
+        line, slow_events, (cal_rise, cal_fall) = build_timeline(lambda period: 0.5e-9, args.switch_edge)
+        shift = {"rst": 18e-9, "cal": cal_rise}
     else:
-        delta = args.shift_ps * 1e-12 + deck.EDGE / 2
-        shift = {"rst": 2.5 * SLOW_PERIOD + delta, "cal": 6.5 * SLOW_PERIOD + delta}
-        line, slow_events = build_timeline(lambda period: period / 2 + delta)
+        # put each 50% point on that of a clock edge at the source, shifted
+        # The cal edge lands on the first calibration edge, so edge 1 is that one or the next.
+        delta = args.shift_ps * 1e-12
+        line, slow_events, (cal_rise, cal_fall) = build_timeline(lambda period: period / 2 + delta,
+                                                                 args.switch_edge)
+        first_edge = line.cycles[RESET_CYCLES][0] + line.cycles[RESET_CYCLES][1] / 2
+        shift = {"rst": 2.5 * SLOW_PERIOD + delta, "cal": first_edge + delta}
     rst = deck.step_pwl([(shift["rst"], vdd)], 0.0)
-    cal = deck.step_pwl([(shift["cal"], vdd), (shift["cal"] + 3 * SLOW_PERIOD, 0.0)], 0.0)
+    cal = deck.step_pwl([(shift["cal"], vdd), (shift["cal"] + cal_fall - cal_rise, 0.0)], 0.0)
     slow = deck.step_pwl([(time, vdd * level) for time, level in slow_events], 0.0)
 
     text = f"""* Suklat function
@@ -127,7 +134,7 @@ BSRCN srcn 0 V = {vcm} - v(diff)/2
             print(f"wrong near decision at {start * 1e9:.1f} ns: input {value * 1e3:+.1f} mV, got {decision}")
 
     # check the calibration
-    cal_end = line.cycles[6 + CAL_CYCLES - 1][0]
+    cal_end = line.cycles[RESET_CYCLES + deck.CAL_EDGES - 1][0]
     index_end = record["time"].searchsorted(cal_end)
     done = record["v(done)"][index_end] > 0.9 * vdd
     unknown = record["v(unknown)"].max() > vdd / 2

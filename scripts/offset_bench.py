@@ -10,10 +10,9 @@ import suklat_deck as deck  # noqa: E402
 import function_bench as fb  # noqa: E402
 from suklat_measure import MeasureError, decisions  # noqa: E402
 
-SLOW_PERIOD = 8e-9
-FAST_PERIOD = 2e-9
-# 2 x 9 x 9 cycles and the start: done rises in cycle 172 of the timeline, 6 reset cycles included
-CAL_CYCLES = 170
+SLOW_PERIOD = deck.SLOW_PERIOD
+FAST_PERIOD = deck.FAST_PERIOD
+RESET_CYCLES = 6
 RAMP_STEP = 0.1e-3
 RAMP_HALF = 16
 SETTLE = 4
@@ -121,14 +120,14 @@ def residual(record, vdd, line, tag):
 
 def main():
     parser = argparse.ArgumentParser()
-    parser.add_argument("--cal-period-ns", type=float, default=SLOW_PERIOD * 1e9,
-                        help="clock period during the calibration (the counter-case uses 2)")
+    parser.add_argument("--switch-edge", type=int, default=deck.SWITCH_EDGE,
+                        help="first edge of the 125 MHz clock in the calibration (1 calibrates both "
+                             "ranges at 125 MHz, 1000 both at 500 MHz)")
     parser.add_argument("--fast-ramp-period-ns", type=float, default=FAST_PERIOD * 1e9,
                         help="clock period of the fast-range ramp (a residual analysis uses 8)")
     parser.add_argument("--raw-mv", type=float, default=None,
                         help="add an input difference that puts each range's raw threshold here")
     args = parser.parse_args()
-    cal_period = args.cal_period_ns * 1e-9
     info = deck.corner()
     vdd = info["vdd"]
 
@@ -144,12 +143,11 @@ def main():
         raw_fast = raw_threshold(info, 0, added)
         raw_slow = raw_threshold(info, 1, added)
 
-    # calibrate at the calibration clock (125 MHz unless told), then ramp each range at its own clock
+    # calibrate each range at its own clock unless told, then ramp each range at its own clock
     line = deck.Timeline()
-    for _ in range(6):
+    for _ in range(RESET_CYCLES):
         line.add(SLOW_PERIOD, 0.0, "reset")
-    for _ in range(CAL_CYCLES):
-        line.add(cal_period, 0.0, "cal")
+    cal = list(zip(deck.add_calibration(line, args.switch_edge), (vdd, 0.0)))
     ramp = [(step - RAMP_HALF) * RAMP_STEP for step in range(2 * RAMP_HALF + 1)]
     fast_period = args.fast_ramp_period_ns * 1e-9
     for _ in range(SETTLE):
@@ -162,13 +160,12 @@ def main():
     for value in ramp:
         line.add(SLOW_PERIOD, value, "slow")
     rst = [(18e-9, vdd)]
-    cal = [(50e-9, vdd), (50e-9 + 3 * SLOW_PERIOD, 0.0)]
     text = "* Suklat calibration and residual offset\n" + logic_and_controls(
         info, line, rst, cal, [(slow_at, vdd)], deck.cosim_logic(vdd), added)
     record = deck.run_transient(text, "offset", info, line.time, deck.CALIBRATION_SAVED)
     if record["v(unknown)"].max() > vdd / 2:
         raise MeasureError("the trim logic drove an unknown output")
-    cal_end = line.cycles[6 + CAL_CYCLES - 1][0]
+    cal_end = line.cycles[RESET_CYCLES + deck.CAL_EDGES - 1][0]
     if record["v(done)"][record["time"].searchsorted(cal_end)] < 0.9 * vdd:
         raise MeasureError("done did not rise within the calibration window")
     fast, slow = deck.stored_codes(record, vdd)

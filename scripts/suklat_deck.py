@@ -10,6 +10,15 @@ EDGE = 50e-12
 VVP = os.path.join(ROOT, "build", "cosim", "suklat_trim.vvp")
 
 CODE_PINS = ["d7", "d6", "d5", "d4", "d3", "d2", "d1", "d0"]
+
+# clocks of the two ranges
+FAST_PERIOD = 2e-9
+SLOW_PERIOD = 8e-9
+# Each range is calibrated at its own clock. Edges count from the first rising edge at which cal is
+# high: the periods from SWITCH_EDGE on are 125 MHz ones (the datasheet allows 86 to 98), and done has
+# risen by edge CAL_EDGES (the slow code is stored at edge 181, done rises at 182).
+SWITCH_EDGE = 92
+CAL_EDGES = 186
 LOGIC_OUT = (["unknown", "done", "short", "slow_a", "side"] + CODE_PINS
              + [f"code_fast{bit}" for bit in range(8, -1, -1)]
              + [f"code_slow{bit}" for bit in range(8, -1, -1)])
@@ -67,6 +76,19 @@ class Timeline:
                 points += [(start + 2 * EDGE, previous), (start + 3 * EDGE, value)]
                 previous = value
         return pwl(points)
+
+
+def add_calibration(line, switch_edge=SWITCH_EDGE, tag="cal"):
+    """Append a calibration's cycles, fast up to the switch edge and slow from it.
+
+    Returns the cal pulse as (rise, fall): it rises in the low phase before the first edge and
+    is three periods of the first clock wide.
+    """
+    first = FAST_PERIOD if switch_edge > 1 else SLOW_PERIOD
+    rise = line.time + first / 4
+    for edge in range(1, CAL_EDGES + 1):
+        line.add(FAST_PERIOD if edge < switch_edge else SLOW_PERIOD, 0.0, tag)
+    return rise, rise + 3 * first
 
 
 def pwl(points):

@@ -46,10 +46,11 @@ module suklat_trim_tb;
     end
 
     // count register and gated-clock changes while done is high
-    logic [40:0] watched;
+    // 64 bits hold every register with room to spare, zero-extended
+    logic [63:0] watched;
     assign watched = {dut.gated_clk, dut.state, dut.count, dut.votes, dut.bit_index,
                       dut.range, dut.sign_zero, dut.trial_side, dut.trial, dut.cal_last,
-                      dut.code_fast, dut.code_slow};
+                      dut.decided, dut.code_fast, dut.code_slow};
     logic quiet_window = 1'b0;
     always @(watched)
         if (quiet_window && done) transitions_after_done++;

@@ -12,8 +12,21 @@ from cocotb.utils import get_sim_time
 
 from suklat_model import BITS, VOTES, Part, Range, trim_search
 
-PERIOD = 8000
-DECISION_DELAY = 1000
+# the receiver's clocks: 500 MHz for the fast range, 125 MHz for the slow range
+FAST_PERIOD = 2000
+SLOW_PERIOD = 8000
+# the comparator's decision delay, the specification's limit
+DECISION_DELAY = 700
+# edge after which the receiver runs clk at 125 MHz, counted from the first edge at which cal is
+# high; the datasheet allows 86 to 98, and the cases take both ends
+SWITCH_EDGE = 92
+SWITCH_EDGES = (86, 98)
+# a receiver that holds cal switches at SWITCH_EDGE and lowers cal two edges later; one case
+# switches late, and one holds cal long after the switch
+LATE_SWITCH_EDGE = 150
+LONGEST_GAP = 256
+# the search starts at edge 3 (two synchroniser stages), and each range takes 9 steps
+START_EDGE = 3
 RESET_CYCLES = 30
 QUIET_CYCLES = 8
 LONG_QUIET_CYCLES = 100
@@ -43,7 +56,7 @@ OVERLAP_LEADS = (8, 3, 2, 1)
 
 OUTPUTS = ("short", "slow_a", "side", "d", "done", "code_fast", "code_slow")
 WATCHED = ("gated_clk", "state", "count", "votes", "bit_index", "range", "sign_zero",
-           "trial_side", "trial", "cal_last", "code_fast", "code_slow")
+           "trial_side", "trial", "cal_last", "decided", "code_fast", "code_slow")
 
 
 def number(value):
@@ -78,12 +91,13 @@ class Replay:
 class Calibration:
     """One part and the noise of every decision of its calibration, by range, step and cycle."""
 
-    def __init__(self, seed, ranges, step_cycles):
+    def __init__(self, seed, ranges, step_cycles, gap):
         self.ranges = ranges
         self.part = Part(ranges, seed)
         draw = np.random.default_rng([seed, 1])
-        # draw twice a step's cycles, so that a longer step still meets fresh noise
-        self.tape = {name: draw.normal(0.0, rng.noise, (BITS + 1, 2 * step_cycles))
+        # draw twice a step's cycles and room for a gap that cal holds open, so that a longer
+        # step still meets fresh noise
+        self.tape = {name: draw.normal(0.0, rng.noise, (BITS + 1, 2 * step_cycles + gap + LONGEST_GAP))
                      for name, rng in ranges.items()}
 
     def noise(self, name, step, cycle):
@@ -93,12 +107,17 @@ class Calibration:
     def shorted_decision(self, name, step, cycle, side, magnitude):
         return int(self.noise(name, step, cycle) > self.part.threshold(name, side, magnitude))
 
-    def expected(self, name, vote_cycles):
-        """Code of the model's search, fed the noise of the cycles the logic votes on."""
+    def expected(self, name, vote_cycles, first_offset=0):
+        """Code of the model's search, fed the noise of the cycles the logic votes on.
+
+        The first step's votes come first_offset cycles later, where its code was already set
+        before the step began (the slow range's, which the gap selects).
+        """
         def threshold(side, magnitude):
             return np.array([self.part.threshold(name, int(side[0]), int(magnitude[0]))])
 
-        replay = Replay(self.tape[name][:, vote_cycles].ravel())
+        columns = [vote_cycles + (first_offset if step == 0 else 0) for step in range(BITS + 1)]
+        replay = Replay(np.concatenate([self.tape[name][step, columns[step]] for step in range(BITS + 1)]))
         side, magnitude = trim_search(threshold, self.ranges[name].noise, replay, 1, VOTES)
         return int(side[0]) << BITS | int(magnitude[0])
 
@@ -117,11 +136,17 @@ class Bench:
     def __init__(self, dut):
         self.dut = dut
         self.wait = int(dut.WAIT.value)
+        self.gap = int(dut.GAP.value)
         self.step_cycles = self.wait + VOTES
-        self.search_cycles = 2 * (BITS + 1) * self.step_cycles
-        # The logic samples its votes at edges WAIT + 1 to WAIT + 5 after a code change, each one
-        # edge after the comparator read the code, so they are cycles WAIT - 1 to WAIT + 3 of a code.
-        self.vote_cycles = np.arange(self.wait - 1, self.wait - 1 + VOTES)
+        self.search_cycles = 2 * (BITS + 1) * self.step_cycles + self.gap
+        # The logic votes at edges WAIT + 1 to WAIT + 5 after a code change, each on the decision
+        # that it registered one edge before, which the comparator took one edge before that, so
+        # the votes are cycles WAIT - 2 to WAIT + 2 of a code.
+        self.vote_cycles = np.arange(self.wait - 2, self.wait - 2 + VOTES)
+        self.period = SLOW_PERIOD
+        self.switch_edge = SWITCH_EDGE
+        self.receiver = None
+        self.cal_levels = []
         self.calibration = self.new_calibration()
         self.checks = 0
         self.misses = []
@@ -138,22 +163,24 @@ class Bench:
                           "noise-free": {name: [] for name in NAMES}}
 
     def new_calibration(self, ranges=RANGES, seed=None):
-        return Calibration(next(CASE_SEEDS) if seed is None else seed, ranges, self.step_cycles)
+        return Calibration(next(CASE_SEEDS) if seed is None else seed, ranges, self.step_cycles, self.gap)
 
     # clock and comparator
     async def drive(self):
         dut = self.dut
         while True:
             decision = self.sample()
+            period = self.period
             dut.clk.value = 1
             await Timer(DECISION_DELAY, "ps")
             dut.decision.value = decision
-            await Timer(PERIOD // 2 - DECISION_DELAY, "ps")
+            await Timer(period // 2 - DECISION_DELAY, "ps")
             dut.clk.value = 0
-            await Timer(PERIOD // 2, "ps")
+            await Timer(period // 2, "ps")
 
     def sample(self):
         """Read the outputs just before the rising edge and return the decision taken at it."""
+        self.cal_levels.append(int(str(self.dut.cal.value) == "1"))
         values = {name: number(getattr(self.dut, name).value) for name in OUTPUTS}
         self.sampled = values
         if any(value is None for value in values.values()):
@@ -227,7 +254,42 @@ class Bench:
 
     async def off_edge(self):
         await FallingEdge(self.dut.clk)
-        await Timer(PERIOD // 4, "ps")
+        await Timer(self.period // 4, "ps")
+
+    async def switch_clock(self, hold):
+        """Run clk at 500 MHz and make the switch edge the first of a 125 MHz period, as the
+        receiver does; where it holds cal, lower cal two edges later.
+
+        Edges count from the first rising edge at which cal is high. The drive loop reads the
+        period at each rising edge, so the new one is set at the edge before.
+        """
+        edge = 0
+        while edge < self.switch_edge - 1:
+            await RisingEdge(self.dut.clk)
+            if edge or self.dut.cal.value == 1:
+                edge += 1
+        self.period = SLOW_PERIOD
+        if hold:
+            await self.edges(2)
+            await self.off_edge()
+            self.dut.cal.value = 0
+
+    def edge_levels(self):
+        """cal sampled before each edge of this calibration, edge 1 first (index 0 unused)."""
+        first = self.cal_levels.index(1)
+        return [None] + self.cal_levels[first:]
+
+    def slow_start_edge(self):
+        """Edge at which the slow search starts: GAP edges after the fast code is stored, and
+        once both synchroniser stages have seen cal low."""
+        levels = self.edge_levels()
+        edge = START_EDGE + (BITS + 1) * self.step_cycles + self.gap
+        while edge < len(levels) and (levels[edge - 1] or levels[edge - 2]):
+            edge += 1
+        return edge
+
+    def expected_search_edges(self):
+        return self.slow_start_edge() + (BITS + 1) * self.step_cycles - START_EDGE
 
     async def pulse(self, width):
         await self.off_edge()
@@ -236,10 +298,24 @@ class Bench:
         await self.off_edge()
         self.dut.cal.value = 0
 
-    async def start(self, calibration, width=2):
+    def receive(self, hold=False):
+        """Start the receiver's clock plan for a new calibration."""
+        if self.receiver is not None:
+            self.receiver.cancel()
+        self.period = FAST_PERIOD
+        self.cal_levels = []
+        self.receiver = cocotb.start_soon(self.switch_clock(hold))
+
+    async def start(self, calibration, width=None):
+        """Raise cal at 500 MHz: held until after the clock switch, or a pulse of width cycles."""
         self.calibration = calibration
         self.short_edges = 0
-        await self.pulse(width)
+        self.receive(hold=width is None)
+        if width is None:
+            await self.off_edge()
+            self.dut.cal.value = 1
+        else:
+            await self.pulse(width)
 
     async def wait_short_edges(self, count, limit):
         for _ in range(limit):
@@ -250,7 +326,7 @@ class Bench:
 
     async def wait_done(self, limit=None):
         """Edges until done is sampled high after a search, or None."""
-        limit = self.search_cycles + 20 if limit is None else limit
+        limit = self.search_cycles + LONGEST_GAP if limit is None else limit
         for edge in range(limit):
             await RisingEdge(self.dut.clk)
             if self.sampled.get("done") == 1 and self.short_edges:
@@ -266,7 +342,8 @@ class Bench:
         calibration = self.calibration
         stored = self.stored()
         for name in NAMES:
-            want = calibration.expected(name, self.vote_cycles)
+            offset = self.slow_start_edge() - START_EDGE - (BITS + 1) * self.step_cycles
+            want = calibration.expected(name, self.vote_cycles, offset if name == "slow" else 0)
             self.check(stored[name] == want, f"{label}: code_{name} {signed_text(stored[name])}, "
                                              f"the model's search {signed_text(want)}")
             if kind is None or stored[name] is None:
@@ -278,11 +355,12 @@ class Bench:
                 self.check(abs(residual) <= bound + 1e-12,
                            f"{label}: {name} residual {residual * 1e3:+.3f} mV beyond the part's widest step "
                            f"{bound * 1e3:.3f} mV")
-        self.check(self.short_edges == self.search_cycles,
-                   f"{label}: search of {self.short_edges} cycles, not {self.search_cycles}")
+        expected = self.expected_search_edges()
+        self.check(self.short_edges == expected,
+                   f"{label}: search of {self.short_edges} cycles, not {expected}")
         self.check(self.read("short") == 0, f"{label}: short low after calibration")
 
-    async def calibrate(self, calibration, label, width=2, kind=None, toggle_at=None):
+    async def calibrate(self, calibration, label, width=None, kind=None, toggle_at=None):
         if toggle_at is not None:
             cocotb.start_soon(self.toggle_slow_after(toggle_at))
         await self.start(calibration, width)
@@ -320,7 +398,7 @@ class Bench:
         dut = self.dut
 
         # assert reset between edges
-        await Timer(PERIOD // 3, "ps")
+        await Timer(self.period // 3, "ps")
         dut.rst_n.value = 0
         self.count_unknowns = True
         await Timer(1, "ps")
@@ -334,7 +412,7 @@ class Bench:
         await self.edges(RESET_CYCLES)
         self.check(self.cleared(), f"reset holds the outputs clear for {RESET_CYCLES} cycles")
         await FallingEdge(dut.clk)
-        await Timer(PERIOD // 5, "ps")
+        await Timer(self.period // 5, "ps")
         dut.rst_n.value = 1
         await self.edges(5)
         self.check(self.cleared(), "outputs clear after reset release")
@@ -362,8 +440,26 @@ class Bench:
             await self.range_change(label)
             await self.edges(LONG_QUIET_CYCLES // 3)
         self.close_quiet()
-        self.check(self.short_edges == self.search_cycles, f"{label}: no calibration while slow toggles")
+        self.check(self.short_edges == self.expected_search_edges(),
+                   f"{label}: no calibration while slow toggles")
         print(f"{label}: {self.transitions} transitions after done so far", flush=True)
+
+    async def case_switch_window(self):
+        # a short pulse: the clock must switch inside the window
+        for edge in SWITCH_EDGES:
+            label = f"clock switched at edge {edge} after a short pulse"
+            self.switch_edge = edge
+            await self.calibrate(self.new_calibration(), label, width=2)
+            print(f"{label}: done", flush=True)
+
+        # cal held: the slow search waits for it to fall after the switch
+        label = f"clock switched at edge {LATE_SWITCH_EDGE} with cal held"
+        self.switch_edge = LATE_SWITCH_EDGE
+        await self.calibrate(self.new_calibration(), label)
+        start = self.slow_start_edge()
+        self.check(start == LATE_SWITCH_EDGE + 4, f"{label}: slow search starts at edge {start}")
+        print(f"{label}: done", flush=True)
+        self.switch_edge = SWITCH_EDGE
 
     async def case_pulse_widths(self):
         for width in PULSE_WIDTHS:
@@ -373,12 +469,14 @@ class Bench:
 
     async def case_long_pulse(self):
         dut = self.dut
-        label = "cal pulse longer than a calibration"
+        label = "cal held longer than a calibration"
         self.calibration = self.new_calibration()
         self.short_edges = 0
 
         # hold cal through the search and 60 cycles more
+        # The clock switches in the window, but the slow search waits in the gap until cal falls.
         # The done of the last calibration stays high until the search starts, so count from there.
+        self.receive(hold=False)
         await self.off_edge()
         dut.cal.value = 1
         done_edges = 0
@@ -390,22 +488,25 @@ class Bench:
         self.check(done_edges == 0, f"{label}: done low from the search on while cal is high "
                                     f"({cycles(done_edges)} high)")
 
-        # expect done soon after cal falls, and no second search
-        rise = await self.wait_done(limit=6)
-        self.check(rise is not None and rise <= 4, f"{label}: done rises within 4 cycles of cal falling")
+        # expect the slow search once cal falls, then done, and no second search
+        slow_edges = (BITS + 1) * self.step_cycles
+        rise = await self.wait_done(limit=slow_edges + 8)
+        self.check(rise is not None and slow_edges <= rise <= slow_edges + 4,
+                   f"{label}: done rises one slow search after cal falls ({rise} edges)")
         self.check_codes(label)
         await self.edges(1)
         self.open_quiet()
         await self.edges(LONG_QUIET_CYCLES)
         self.close_quiet()
-        self.check(self.short_edges == self.search_cycles, f"{label}: one search only")
+        self.check(self.short_edges == self.expected_search_edges(), f"{label}: one search only")
         print(f"{label}: done", flush=True)
 
     async def case_second_pulse(self):
         for label, pulse_edges in (("second pulse in the fast range", (40,)),
+                                   ("second pulse in the gap", (90,)),
                                    ("second pulse in the slow range", (110,)),
                                    ("three pulses during a calibration", (12, 81, 150))):
-            await self.start(self.new_calibration())
+            await self.start(self.new_calibration(), width=2)
 
             # pulse cal again at these cycles of the search
             for count in pulse_edges:
@@ -439,13 +540,14 @@ class Bench:
             self.check(rise is not None and rise <= 4, f"{label}: done rises within 4 cycles of cal falling")
             self.check_codes(label)
             await self.edges(30)
-            self.check(self.short_edges == self.search_cycles and self.read("done") == 1,
+            self.check(self.short_edges == self.expected_search_edges() and self.read("done") == 1,
                        f"{label}: pulse ignored, no second search")
             print(f"{label}: done", flush=True)
 
     async def case_reset_during(self):
         dut = self.dut
-        for label, count in (("reset in the fast search", 60), ("reset in the slow search", 120),
+        for label, count in (("reset in the fast search", 60), ("reset in the gap", 90),
+                             ("reset in the slow search", 120),
                              ("reset after done", None)):
             await self.start(self.new_calibration())
             if count is None:
@@ -453,9 +555,11 @@ class Bench:
             else:
                 await self.wait_short_edges(count, self.search_cycles)
 
-            # assert reset between edges
-            await Timer(PERIOD // 7, "ps")
+            # assert reset between edges, and stop the receiver's plan with cal low
+            await Timer(self.period // 7, "ps")
             dut.rst_n.value = 0
+            self.receiver.cancel()
+            dut.cal.value = 0
             await Timer(1, "ps")
             self.check(self.cleared(), f"{label}: outputs clear at once")
             await self.edges(3)
@@ -495,6 +599,7 @@ async def logic_bench(dut):
     await bench.case_parts(NOISY_SEEDS, RANGES, "noisy")
     await bench.case_parts(NOISE_FREE_SEEDS, NOISE_FREE, "noise-free")
     await bench.case_range_change()
+    await bench.case_switch_window()
     await bench.case_pulse_widths()
     await bench.case_long_pulse()
     await bench.case_second_pulse()
