@@ -37,6 +37,11 @@ YIELD_DRAWS = 10000
 SEED = 1
 PARALLEL_DECKS = 6
 CASES = ["p", "n", "full0", "full1", "iref"]
+# modes of the memory deck: fast range at 500 MHz, fast range at 125 MHz, slow range at 125 MHz
+MEMORY_MODES = {"fast": 0, "fast_125": 1, "slow": 2}
+# the gain deck's clocks, fast range, and its cycles; the gain is read before the last two edges
+GAIN_PERIODS = (2e-9, 8e-9)
+GAIN_CYCLES = 6
 
 
 # cell sizes
@@ -308,6 +313,75 @@ def run_delays(info, name):
     return threshold, worst
 
 
+# memory: threshold after three decisions of 1 and of 0, at code zero
+def memory_deck(info, mode):
+    with open(os.path.join(ROOT, "benches", "memory_body.inc")) as handle:
+        body = handle.read()
+    for name in ("suklat_fixture.inc", "suklat_controls.inc"):
+        line = f".include {name}"
+        if line not in body:
+            raise MeasureError(f"benches/memory_body.inc no longer holds {line!r}")
+        body = body.replace(line, f".include {os.path.join(ROOT, 'benches', name)}")
+    return f"""* Suklat model, threshold after runs of equal decisions
+{deck.header_lines(info)}
+.param tclk=2n slowbit=0 sidebit=0 dall=0
+.csparam mode_first={mode} mode_last={mode} code_first=0 code_last=0 nwide=10 nnarrow=7
+{body}
+.end
+"""
+
+
+def run_memory(info, name):
+    """Memory and centre of the threshold in one mode of the memory deck, in V."""
+    mode = MEMORY_MODES[name]
+    log = deck.run_ngspice(memory_deck(info, mode), "memory", sub_info(info, f"memory_{name}"))
+    return echoed(log, f"memory_mv_{mode}0") * 1e-3, echoed(log, f"centre_mv_{mode}0") * 1e-3
+
+
+# gain: the preamplifier's output difference at the clock edge, inputs alternating by 1 mV
+def gain_deck(info, period):
+    values = [1e-3 if cycle % 2 else -1e-3 for cycle in range(GAIN_CYCLES + 1)]
+
+    def source(sign):
+        points = [f"0 {{vcm{sign}({values[0]:.6g})/2}}"]
+        for cycle in range(1, len(values)):
+            start = cycle * period
+            points.append(f"{start + 50e-12:.6e} {{vcm{sign}({values[cycle - 1]:.6g})/2}}")
+            points.append(f"{start + 100e-12:.6e} {{vcm{sign}({values[cycle]:.6g})/2}}")
+        return "pwl(" + " ".join(points) + ")"
+
+    controls = os.path.join(ROOT, "benches", "suklat_controls.inc")
+    edges = [(cycle + 0.5) * period - 10e-12 for cycle in (GAIN_CYCLES - 2, GAIN_CYCLES - 1)]
+    return f"""* Suklat model, preamplifier gain at the clock edge, fast range
+{deck.header_lines(info)}
+.param tclk={period:.3g} slowbit=0 sidebit=0 dall=0
+{deck.fixture(info["vdd"])}
+.include {controls}
+VINP srcp 0 {source("+")}
+VINN srcn 0 {source("-")}
+.option method=gear reltol=1e-4
+.tran 2p {GAIN_CYCLES * period:.6e} 0 10p
+.control
+run
+let diff = v(xdut.outp) - v(xdut.outn)
+meas tran before_minus find diff at={edges[0]:.6e}
+meas tran before_plus find diff at={edges[1]:.6e}
+let gain = (before_plus - before_minus)/2m
+echo "gain_at_edge = $&gain"
+.endc
+.end
+"""
+
+
+def run_gain(info, period):
+    name = f"gain_{period * 1e9:.0f}ns"
+    log = deck.run_ngspice(gain_deck(info, period), "gain", sub_info(info, name))
+    gain = echoed(log, "gain_at_edge")
+    if gain <= 0:
+        raise MeasureError(f"the preamplifier's gain at the edge is {gain:.3g} with a {period * 1e9:g} ns clock")
+    return gain
+
+
 def agreement(predicted, measured):
     """Largest error of predicted against measured, in percent of measured."""
     if len(predicted) != len(measured) or not measured:
@@ -336,13 +410,17 @@ def main():
     # run the noise, latch and delay decks of both ranges side by side
     # Each is one single-threaded ngspice in its own folder. The model's rows come last in a
     # sign-off run, when most workers are idle, and this takes the model from the end of CI.
-    print("running the noise, latch and comparator decks of both ranges ...", flush=True)
+    print("running the noise, latch, comparator, memory and gain decks ...", flush=True)
     with ThreadPoolExecutor(max_workers=PARALLEL_DECKS) as pool:
         jobs = {}
+        for name in MEMORY_MODES:
+            jobs[name, "memory"] = pool.submit(run_memory, info, name)
         for name in RANGES:
             jobs[name, "noise"] = pool.submit(run_noise, info, name)
             jobs[name, "latch"] = pool.submit(run_latch, info, name, dc[name]["vocm"])
             jobs[name, "delay"] = pool.submit(run_delays, info, name)
+        for period in GAIN_PERIODS:
+            jobs["gain", period] = pool.submit(run_gain, info, period)
         results = {key: job.result() for key, job in jobs.items()}
 
     ranges, errors, compared = {}, [], {}
@@ -350,10 +428,11 @@ def main():
         noise = results[name, "noise"]
         latch = results[name, "latch"]
         tau, t_int, g_int = fit_latch(latch, vdd)
+        memory, _ = results[name, "memory"]
         rng = model.Range(tau=tau, t_int=t_int, g_int=g_int, gain=dc[name]["gain"], swing=vdd,
                           noise=noise, lsb=dc[name]["lsb"], unit_gm_id=dc[name]["unit_gm_id"],
                           sigma_pair=sigma_pair, sigma_latch=sigma_latch,
-                          sigma_unit_vt=sigma_unit_vt, sigma_unit_beta=sigma_unit_beta)
+                          sigma_unit_vt=sigma_unit_vt, sigma_unit_beta=sigma_unit_beta, memory=memory)
         ranges[name] = rng
         sigma_offset = math.hypot(sigma_pair, sigma_latch / rng.gain)
         print(f"{name}: tau_ps = {tau * 1e12:.2f}, t_int_ps = {t_int * 1e12:.1f}, g_int = {g_int:.3g}, "
@@ -372,6 +451,22 @@ def main():
         errors.append(agreement(predicted, measured))
         compared[name] = {"overdrive": OVERDRIVES, "model": predicted, "transistors": measured,
                           "latch_inputs": LATCH_INPUTS, "latch_delays": latch}
+
+    # shift of the fast range between a 125 MHz calibration and its 500 MHz clock
+    # Each range is calibrated at its own clock, so the design's ranges carry no shift; the
+    # counter-case trims the fast range at 125 MHz, where the latch's offset reaches the input
+    # through the settled gain, and uses it at 500 MHz, through the gain at the clock edge.
+    rate_shift = results["fast", "memory"][1] - results["fast_125", "memory"][1]
+    gain_500, gain_125 = (results["gain", period] for period in GAIN_PERIODS)
+    rate_gain = gain_125 / gain_500 - 1
+    print(f"memory_fast_mv = {ranges['fast'].memory * 1e3:.4f}")
+    print(f"memory_slow_mv = {ranges['slow'].memory * 1e3:.4f}")
+    print(f"rate_shift_mv = {rate_shift * 1e3:.4f}")
+    print(f"gain_at_edge_500mhz = {gain_500:.4f}")
+    print(f"gain_at_edge_125mhz = {gain_125:.4f}")
+    counter = dict(ranges, fast=dataclasses.replace(ranges["fast"], cal_shift=rate_shift,
+                                                     cal_shift_gain=rate_gain))
+    share_125, _ = model.trim_yield(counter, YIELD_DRAWS, SEED)
 
     # figures
     error_rate = max(model.log10_decision_error(1e-3, rng.noise) for rng in ranges.values())
@@ -394,6 +489,7 @@ def main():
     print(f"delay_error_pct = {max(errors):.2f}")
     print(f"log10_decision_error_rate = {error_rate:.3f}")
     print(f"trim_yield_pct = {share * 100:.3f}")
+    print(f"trim_yield_125mhz_calibration_pct = {share_125 * 100:.3f}")
     print(f"log10_p_delay_over_1ns = {p_over:.3f}")
 
 

@@ -33,6 +33,9 @@ class Range:
     sigma_latch: float    # latch pair offset at the latch input, V rms
     sigma_unit_vt: float  # Vth sigma of one DAC unit, V
     sigma_unit_beta: float
+    memory: float = 0.0          # threshold after runs of 0 less after runs of 1, V
+    cal_shift: float = 0.0       # threshold in use less at the calibration's clock, V, without mismatch
+    cal_shift_gain: float = 0.0  # the same per volt of the latch's input-referred offset
 
 
 # delay
@@ -140,9 +143,10 @@ def draw_parts(ranges, count, rng_draw):
     beta = rng_draw.normal(0.0, 1.0, (count, units))
     parts = {}
     for name, rng in ranges.items():
-        offset = rng.sigma_pair * pair + rng.sigma_latch * latch / rng.gain
+        latch_input = rng.sigma_latch * latch / rng.gain
+        offset = rng.sigma_pair * pair + latch_input
         weights = bit_weights(vt * rng.sigma_unit_vt, beta * rng.sigma_unit_beta, rng)
-        parts[name] = offset, weights
+        parts[name] = offset, weights, latch_input
     return parts
 
 
@@ -167,18 +171,29 @@ def make_threshold(offset, weights, lsb):
     return threshold
 
 
+def residual_in_use(residual, latch_input, rng):
+    """Trimmed threshold as the range sees it in use, and the worst after runs of equal decisions.
+
+    The search trims the centre of the threshold at the calibration's clock. In use that centre
+    moves by the shift between the two clocks, and runs of equal decisions move the threshold by
+    half the memory either way.
+    """
+    centre = residual + rng.cal_shift + rng.cal_shift_gain * latch_input
+    return centre, np.abs(centre) + abs(rng.memory) / 2
+
+
 def trim_yield(ranges, count, seed, limit=1.5e-3, votes=VOTES):
-    """Share of parts trimmed within limit in every range, and each range's residuals."""
+    """Share of parts trimmed within limit in every range, and each range's residuals in use."""
     rng_draw = np.random.default_rng(seed)
     good = np.ones(count, dtype=bool)
     residuals = {}
-    for name, (offset, weights) in draw_parts(ranges, count, rng_draw).items():
+    for name, (offset, weights, latch_input) in draw_parts(ranges, count, rng_draw).items():
         rng = ranges[name]
         threshold = make_threshold(offset, weights, rng.lsb)
         side, magnitude = trim_search(threshold, rng.noise, rng_draw, count, votes)
-        residual = threshold(side, magnitude)
-        residuals[name] = residual
-        good &= np.abs(residual) <= limit
+        centre, worst = residual_in_use(threshold(side, magnitude), latch_input, rng)
+        residuals[name] = centre
+        good &= worst <= limit
     return float(good.mean()), residuals
 
 
@@ -204,10 +219,10 @@ class Part:
         self.ranges = ranges
         self.rng_draw = np.random.default_rng(seed)
         drawn = draw_parts(ranges, 1, self.rng_draw)
-        self.offset = {name: float(offset[0]) for name, (offset, _) in drawn.items()}
-        self.weights = {name: weights[0] for name, (_, weights) in drawn.items()}
+        self.offset = {name: float(offset[0]) for name, (offset, _, _) in drawn.items()}
+        self.weights = {name: weights[0] for name, (_, weights, _) in drawn.items()}
         self.thresholds = {name: make_threshold(offset, weights, ranges[name].lsb)
-                           for name, (offset, weights) in drawn.items()}
+                           for name, (offset, weights, _) in drawn.items()}
 
     def threshold(self, name, side, magnitude):
         """Threshold in V at a sign-magnitude code."""

@@ -160,3 +160,25 @@ def test_device_size_reads_the_schematic():
     assert bench.device_size("suklat_preamp", "Xin_p") == pytest.approx((32e-6, 0.3e-6))
     with pytest.raises(model.ModelError):
         bench.device_size("suklat_preamp", "Xnothing")
+
+
+# terms of use: memory and the shift between the calibration's clock and the use clock
+def test_residual_in_use_adds_the_shift_and_half_the_memory():
+    rng = typical(memory=0.4e-3, cal_shift=0.2e-3, cal_shift_gain=0.1)
+    centre, worst = model.residual_in_use(np.array([0.1e-3, -0.5e-3]), np.array([1e-3, -2e-3]), rng)
+    assert centre == pytest.approx([0.4e-3, -0.5e-3], abs=1e-12)
+    assert worst == pytest.approx([0.6e-3, 0.7e-3], abs=1e-12)
+    _, flipped = model.residual_in_use(np.array([0.1e-3]), np.array([1e-3]), typical(
+        memory=-0.4e-3, cal_shift=0.2e-3, cal_shift_gain=0.1))
+    assert flipped == pytest.approx([0.6e-3], abs=1e-12)
+
+
+def test_trim_yield_falls_with_memory_and_follows_the_shift():
+    ranges = {"fast": typical(), "slow": typical(gain=4.0)}
+    share, residuals = model.trim_yield(ranges, 2000, seed=2)
+    shifted = {"fast": typical(cal_shift=0.3e-3), "slow": typical(gain=4.0)}
+    _, moved = model.trim_yield(shifted, 2000, seed=2)
+    assert np.mean(moved["fast"] - residuals["fast"]) == pytest.approx(0.3e-3, abs=1e-9)
+    forgetful = {"fast": typical(memory=3.2e-3), "slow": typical(gain=4.0)}
+    assert model.trim_yield(forgetful, 2000, seed=2)[0] == 0.0
+    assert share > 0.9
