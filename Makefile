@@ -103,15 +103,17 @@ CROSSINGS := ss_1v08_85:slow_cold:--at_temp=85 ff_1v08_85:fast_hot:--at_vdd=1.08
 # the delay benches on the extracted blocks, the block benches (which probe inner devices) on the schematic;
 # only the preamplifier's bench has an input, so it alone runs at the common-mode crossings
 crossings: setup all
-	for crossing in $(CROSSINGS); do \
+	@pids=""; for crossing in $(CROSSINGS); do \
 	  name=$${crossing%%:*}; rest=$${crossing#*:}; corner=$${rest%%:*}; at=$$(echo $${rest#*:} | tr _ ' '); \
 	  signoff sim benches/crossings.toml $(CROSS_DELAYS) --corner $$corner $$at -j $(JOBS) \
-	    --out build/crossings/$$name > build/crossings_$$name.log 2>&1 & \
+	    --out build/crossings/$$name > build/crossings_$$name.log 2>&1 & pids="$$pids $$!:$$name"; \
 	  blocks="$(CROSS_BLOCKS)"; case $$at in *vcm*) blocks=block_preamp;; esac; \
 	  signoff sim benches/crossings.toml $$blocks --corner $$corner $$at --schematic -j 1 \
-	    --out build/crossings/$${name}_blocks > build/crossings_$${name}_blocks.log 2>&1 & \
-	done; wait
-	tail -n 4 build/crossings_*.log
+	    --out build/crossings/$${name}_blocks > build/crossings_$${name}_blocks.log 2>&1 & pids="$$pids $$!:$${name}_blocks"; \
+	done; \
+	failed=""; for entry in $$pids; do wait $${entry%%:*} || failed="$$failed $${entry#*:}"; done; \
+	tail -n 4 build/crossings_*.log; \
+	if [ -n "$$failed" ]; then echo "crossings failed:$$failed"; exit 1; fi
 
 # run the model bench at the three corners and draw the datasheet's plots, with the drawn core
 plots: setup all

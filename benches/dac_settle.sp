@@ -1,7 +1,6 @@
 * Suklat DAC settling after the search's code steps
 
 .include ../cells/suklat_bias.spice
-.include ../cells/suklat_preamp.spice
 .include ../cells/suklat_latch.spice
 .param slowbit=0 sidebit=1 hold=80n edge=50p
 
@@ -10,18 +9,33 @@ VDD vdd 0 {vdd}
 IREF 0 iref 10u
 RIREF iref 0 10meg
 
-* bias the DAC and load its ports with the preamplifier and the latch
-* The preamplifier's inputs sit at the common mode with the short and the equaliser open,
-* and the latch waits in its reset phase, so the ports see their loads and nothing else.
-VINP inp 0 {vcm}
-VINN inn 0 {vcm}
-VSHORT short 0 0
-VEQ eq 0 0
-VCLK clk 0 0
+* bias the DAC
 VSLOW slow 0 {slowbit*vdd}
+VSLOWB slowb 0 {(1-slowbit)*vdd}
 VSIDE side 0 {sidebit*vdd}
 Xbias vdd 0 iref slow vtail vbn suklat_bias
-Xpre vdd 0 inp inn short eq outp outn vtail slow suklat_preamp
+
+* load each port as the preamplifier does
+* The preamplifier's rppd load with its series section and the range's bypass, and a sink of the
+* pair's share of the tail current: half the tail device with half its degeneration (half the
+* width, so twice the resistance) and half its bypass. The preamplifier's own capacitance, its
+* pair and its MIM, is left out, so that the ports show the DAC's settling and not the load's.
+Xload_p outp mid_p vss rppd w=1u l=6.5u b=0
+Xload_n outn mid_n vss rppd w=1u l=6.5u b=0
+Xseries_p mid_p vdd vss rppd w=1u l=21.1u b=0
+Xseries_n mid_n vdd vss rppd w=1u l=21.1u b=0
+Xbypass_p mid_p slow vdd vdd sg13_lv_pmos w=24u l=0.13u ng=12 as=5.16p ad=4.56p ps=33.16u pd=28.56u
+Xbypass_n mid_n slow vdd vdd sg13_lv_pmos w=24u l=0.13u ng=12 as=5.16p ad=4.56p ps=33.16u pd=28.56u
+Xsink_p outp vtail tail_p vss sg13_lv_nmos w=16u l=0.4u ng=8 as=3.64p ad=3.04p ps=23.64u pd=19.04u
+Xsink_n outn vtail tail_n vss sg13_lv_nmos w=16u l=0.4u ng=8 as=3.64p ad=3.04p ps=23.64u pd=19.04u
+Xdegen_p tail_p vss vss rppd w=0.5u l=6.9u b=0
+Xdegen_n tail_n vss vss rppd w=0.5u l=6.9u b=0
+Xfast_p tail_p slowb vss vss sg13_lv_nmos w=10u l=0.13u ng=5 as=2.4p ad=1.8p ps=15.4u pd=11.8u
+Xfast_n tail_n slowb vss vss sg13_lv_nmos w=10u l=0.13u ng=5 as=2.4p ad=1.8p ps=15.4u pd=11.8u
+VSS vss 0 0
+
+* load the ports with the latch's inputs, waiting in its reset phase
+VCLK clk 0 0
 Xlatch vdd 0 clk outp outn lp ln suklat_latch
 
 * step the code 0, 128, 64, 96, 127, 128, one hold apart

@@ -11,6 +11,8 @@ from suklat_measure import MeasureError, read_wrdata  # noqa: E402
 
 HOLD = 80e-9
 CODES = [0, 128, 64, 96, 127, 128]
+# the search's first steps and the most significant carry; 96 to 127 only sets up the carry
+JUDGED = [(0, 128), (128, 64), (64, 96), (127, 128)]
 READ_AFTER = 4e-9
 SETTLED_SPAN = 10e-9
 RUNS = [(slow, side) for slow in (0, 1) for side in (0, 1)]
@@ -52,8 +54,9 @@ def main():
         name = f"{'slow' if slow else 'fast'}_side{side}"
         print(f"lsb_{name}_uv = {abs(lsb) * 1e6:.3f}")
         for code_from, code_to, error in zip(CODES, CODES[1:], errors):
-            print(f"error_{name}_{code_from}_{code_to}_lsb = {error:.4f}")
-        worst = max(worst, max(errors))
+            if (code_from, code_to) in JUDGED:
+                print(f"error_{name}_{code_from}_{code_to}_lsb = {error:.4f}")
+                worst = max(worst, error)
     print(f"error_lsb = {worst:.4f}")
 
 
