@@ -6,7 +6,7 @@ COSIM := build/cosim/suklat_trim.vvp
 CONFIGS := $(wildcard signoff/*.toml)
 JOBS := $(shell nproc)
 
-.PHONY: all setup sim logic logic-sv flow plots layout pex test pytest signoff pending offset-20 crossings clean
+.PHONY: all setup sim logic logic-sv flow plots layout pex test pytest signoff pending offset-20 memory rate-shift model-samples crossings clean
 
 LOGIC_TB := build/logic/suklat_trim_tb.vvp
 BLOCKS := suklat_preamp suklat_latch suklat_dac
@@ -94,6 +94,16 @@ offset-20: setup all
 	signoff sim signoff/suklat.toml offset --corner slow_cold,fast_hot --samples 20 \
 	  -j $(JOBS) --out build/offset-20
 
+# run the memory bench at every corner and temperature, and the rate shift on six mismatch samples
+# at every corner and temperature (outside CI)
+memory: setup all
+	signoff sim signoff/suklat.toml memory --corner typical,slow_cold,fast_hot --at temp=-20,27,85 \
+	  -j $(JOBS) --out build/memory
+
+rate-shift: setup all
+	signoff sim signoff/suklat.toml rate_shift --corner typical,slow_cold,fast_hot --at temp=-20,27,85 \
+	  --samples 6 -j $(JOBS) --out build/rate-shift
+
 # run the delay and block benches once at the crossings of the ranges (outside CI)
 CROSS_DELAYS := delay_fast delay_slow
 CROSS_BLOCKS := block_bias block_preamp block_latch block_srlatch block_dac
@@ -125,7 +135,11 @@ plots: setup all
 pending:
 	@echo "== signoff/pending"; cat signoff/pending
 
-test: setup all pytest signoff pending
+# compare the model's residual with the transistors' on the offset bench's samples of the last run
+model-samples:
+	python3 scripts/model_samples.py build/signoff/suklat
+
+test: setup all pytest signoff model-samples pending
 
 clean:
 	rm -rf build

@@ -20,8 +20,8 @@ let rate_worst = 0
 * The windows are wide enough for a mismatch sample's raw offset on top of the code's shift.
 let lows = vector(3)
 let highs = vector(3)
-let lows[0] = -0.02
-let highs[0] = 0.02
+let lows[0] = -wide
+let highs[0] = wide
 let lows[1] = -0.085
 let highs[1] = -0.015
 let lows[2] = 0.015
@@ -85,8 +85,8 @@ while m <= mode_last
         let steps = nwide
       else
         alterparam prior = -0.01
-        let lo = found[0] - 0.002
-        let hi = found[0] + 0.002
+        let lo = found[0] - narrow
+        let hi = found[0] + narrow
         let steps = nnarrow
       end
       let n = 0

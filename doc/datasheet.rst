@@ -1,7 +1,7 @@
 Suklat datasheet
 ================
 
-Suklat is an offset-trimmed sense-amplifier comparator for the baseband ADC of a 2.4 GHz receiver on IHP SG13G2, built from sg13_lv devices. It resolves a differential input from a 200 ohm source at a common mode of 0.80 to 0.90 V, on one supply of 1.08 to 1.32 V from -20 to 85 C. A resistor-loaded nMOS preamplifier drives a StrongARM latch that is clocked straight from the clock pin, and a NAND SR latch holds the decision on q and qb for the whole cycle. An 8-bit binary-weighted current DAC sinks current from one preamplifier output to cancel the input offset. A successive-approximation trim logic finds one code for each range when you pulse cal, and then stops its own clock. The fast range runs at 500 MS/s, and the slow range runs at 125 MS/s with the preamplifier's tail degenerated to about a fifth of its current.
+Suklat is an offset-trimmed sense-amplifier comparator for the baseband ADC of a 2.4 GHz receiver on IHP SG13G2, built from sg13_lv devices. It resolves a differential input from a 200 ohm source at a common mode of 0.80 to 0.90 V, on one supply of 1.08 to 1.32 V from -20 to 85 C. A resistor-loaded nMOS preamplifier drives a StrongARM latch that is clocked straight from the clock pin, and a NAND SR latch, driven through one inverter on each of the latch's outputs, holds the decision on q and qb for the whole cycle. An 8-bit binary-weighted current DAC sinks current from one preamplifier output to cancel the input offset. A successive-approximation trim logic finds one code for each range, each at the clock at which you use that range, when you raise cal, and then stops its own clock. The fast range runs at 500 MS/s, and the slow range runs at 125 MS/s with the preamplifier's tail degenerated to about a fifth of its current.
 
 Ports
 -----
@@ -20,7 +20,7 @@ Ports
      - differential input, common mode 0.80 to 0.90 V, characterised with 200 ohm in each leg
    * - clk
      - in
-     - high evaluates, low resets; 500 MHz in the fast range, 125 MHz in the slow range and during calibration; characterised with 50 ps edges through 50 ohm
+     - high evaluates, low resets; 500 MHz in the fast range and 125 MHz in the slow range, in use and while that range is calibrated; characterised with 50 ps edges through 50 ohm
    * - iref
      - in
      - 10 uA reference current into a diode-connected device
@@ -29,7 +29,7 @@ Ports
      - range select: 0 fast, 1 slow
    * - cal
      - in
-     - a rising edge starts one calibration of both ranges; at least two clock cycles wide
+     - a rising edge starts one calibration of both ranges; hold it high until clk runs at 125 MHz (see Calibration)
    * - rst_n
      - in
      - asynchronous reset, active low, released synchronously
@@ -51,7 +51,32 @@ Clock high evaluates and clock low resets. The latch's tail is switched by the c
 Calibration
 -----------
 
-Hold the inputs at the same voltage and give a rising edge on cal, at least two cycles wide, with clk at 125 MHz. The logic closes the input short, which ties inp to inn behind the pins. A difference at your source still reaches the gates, scaled by the short's share of the 200 ohm legs (0.12 at typical, 0.18 at slow_cold and 0.09 at fast_hot, cal_share of the function bench on the extracted core in the CI run of commit edf4dd8). For each range in turn, the fast one first, the logic sets the side bit and then magnitude bits 7 to 0, each by a majority of five decisions taken after a wait of four cycles. A calibration takes 2 x 9 x 9 cycles, about 1.3 us at 125 MHz. Done rises once both codes are stored and cal has been seen low, and the logic's clock gate stays closed until the next rising edge on cal. A pulse that rises while a calibration runs is ignored. Reset clears both codes and done at once.
+Each range is trimmed at the clock at which you use it: the fast range at 500 MHz and the slow range at 125 MHz. The fast range's threshold depends on the clock, because at 500 MHz its preamplifier has not fully settled by the clock edge and the latch's own offset reaches the input through less gain than at 125 MHz. On the six mismatch samples at fast_hot that shift reached 1.2 mV on the circuit before this change (design notes, memory and rate shift), so a calibration at 125 MHz would not hold the fast range within 1.5 mV.
+
+Hold the inputs at the same voltage, run clk at 500 MHz and raise cal. The logic closes the input short, which ties inp to inn behind the pins. A difference at your source still reaches the gates, scaled by the short's share of the 200 ohm legs (cal_share of the function bench, in the results table). Count the rising edges of clk from the first one at which cal is high, which is edge 1:
+
+.. list-table::
+   :header-rows: 1
+
+   * - edges
+     - clk
+     - what the logic does
+   * - 1 and 2
+     - 500 MHz
+     - takes cal through its two-stage synchroniser
+   * - 3 to 84
+     - 500 MHz
+     - searches the fast range and stores code_fast at edge 84
+   * - 85 to 99
+     - you switch to 125 MHz
+     - selects the slow range with code zero and waits
+   * - 100 (or later) to 181
+     - 125 MHz
+     - searches the slow range and stores code_slow; done rises at the next edge
+
+Switch clk to 125 MHz so that every period from one edge between 86 and 98 on is 8 ns, with no high or low phase shorter than 1 ns, and then lower cal. The logic starts the slow range's search at edge 100, or two edges after it first sees cal low if that is later, so you may also switch later than edge 98 as long as cal stays high until you have. If you give cal as a short pulse instead, which must still span two edges, the slow search starts at edge 100 and you must switch between edges 86 and 98. A calibration takes 182 edges: with the switch at edge 92, 0.18 us at 500 MHz and 0.72 us at 125 MHz.
+
+Each search sets the side bit and then magnitude bits 7 to 0, each by a majority of five decisions taken after a wait of four cycles. The logic registers each decision once before it counts it, so the comparator's decision has a whole 500 MHz cycle to reach the logic. A rising edge on cal while a calibration runs is ignored, and a calibration always starts at 500 MHz: after a reset in the middle of one, return clk to 500 MHz before you raise cal again. Reset clears both codes and done at once. Done rises once both codes are stored and cal has been seen low, and the logic's clock gate then stays closed until the next rising edge on cal.
 
 One LSB of the DAC moves the threshold by about 0.15 mV in either range at typical (0.153 and 0.155 mV in the model bench's dc run). The full code of either side moves it by at least 34 mV at every corner (trim rows below).
 

@@ -241,3 +241,113 @@ Changed architecture
      - minor
      - Areas added.
      - Reading of the cell.
+
+Drawn core
+----------
+
+The comparator with the preamplifier, the latch and the DAC drawn and extracted was run at fast_hot on the sign-off's own netlists, without mismatch, and on 20 samples of a seed that no run of the project uses (M1 to M8). A later reading of the next plan added P4.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 34 10 26 24
+
+   * - id
+     - failing case
+     - severity
+     - fix
+     - test or run
+   * - M1
+     - The threshold after three decisions of 1 and after three of 0 differ by 0.58 mV at code zero and 0.57 mV at full code at 500 MHz, and by 0.44 to 0.50 mV at 125 MHz: the NAND latch's pull-ups hang on lp and ln, and their channel charge follows the stored decision.
+     - serious
+     - lp and ln each drive one inverter alone; a second inverter drives the NAND latch, and the falling output is pulled down from the first inverter's output.
+     - ``memory`` at code zero and full code of either side, both ranges at their own clocks (``make memory``, every corner and temperature, recorded in the design notes).
+   * - M2
+     - The fast range has not settled at the clock edge: eq holds the outputs shorted for 0.25 to 0.5 ns of the 1 ns reset, and the centre of the threshold moves by 0.19 to 0.32 mV between 125 and 500 MHz without mismatch.
+     - serious
+     - Each range is calibrated at its own clock (see the next table), so the fast range is trimmed where it is used. The redrawn preamplifier carries 12.7 fF of wiring on each output in place of 82 fF.
+     - ``rate_shift`` in ``make memory``; ``residual_offset_fast``; ``offset_cal_125mhz``, the counter-case, run by hand.
+   * - M3
+     - The preamplifier's outputs carry 81 and 83 fF of wiring and its inputs 75 and 79 fF; the DAC covers 14,919 um2 with 94 fF on its summing node.
+     - serious
+     - The preamplifier and the DAC are redrawn by hand in files of their own, with mirrored differential nets.
+     - ``make pex`` prints each block's wiring and its pairs (``build/pex/CELL.wiring``); the configurations of the three blocks (DRC, LVS).
+   * - M4
+     - On new samples the fast residual reaches 1.65 mV, larger on parts with a positive code.
+     - serious
+     - The cause is the rate shift: it grows with the part's raw offset and has its sign (+1.2 mV at a 7.8 mV raw threshold, -0.34 mV at -2.6 mV, on six samples at fast_hot), and a positive raw threshold takes a positive code. Calibration at the fast range's own clock removes it.
+     - ``rate_shift`` on six samples (``make rate-shift``); ``residual_offset_fast``; ``make offset-20``.
+   * - M5
+     - The DAC's locked row cannot be measured: the dump-tracking loop is gone.
+     - moderate
+     - The DAC's row is now its settling, 4 ns after the search's steps and the most significant carry.
+     - ``dac_settling`` in ``signoff/suklat_dac.toml``.
+   * - M6
+     - At ff, 1.32 V, 85 C with wcs resistors and capacitors, delay_slow decides 1 mV wrongly at full code after 0.5 V of the other sign, and ``make crossings`` passes anyway.
+     - moderate
+     - ``make crossings`` waits for each run and fails when one fails.
+     - ``make crossings``, recorded in the design notes.
+   * - M7
+     - Magic writes the extracted capacitors in another order in each build, which moved model_agreement and one ramp step.
+     - moderate
+     - The merge sorts and renumbers the devices and the capacitors.
+     - ``tests/test_extraction.py`` extracts each drawn block twice and compares the bytes; ``tests/test_merge.py``.
+   * - M8
+     - Kickback 25.8 mV at fast_hot against the stretch row's 2 mV.
+     - minor
+     - Kept in view; no change aimed at it.
+     - ``kickback`` (stretch).
+   * - P4
+     - Read without mismatch, the rate shift misses the latch's own offset referred through a gain that differs between the two clocks, so a design could read 0.1 mV there and keep the spread of M4.
+     - serious
+     - The rate shift is also read on six mismatch samples and judged by the worst.
+     - ``make rate-shift`` (six samples at every corner), recorded in the design notes.
+
+Calibration at each range's own clock
+-------------------------------------
+
+The changed plan (output latch, calibration of each range at its own clock with a registered decision, DAC settling, compact redraw, memory and rate shift in the model) went to one reviewer who had no part in it. The reviewer worked cases by simulation of the trial circuits and by hand through the trim logic, edge by edge. Each fault's fix is part of the design as built.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 34 10 26 24
+
+   * - id
+     - failing case
+     - severity
+     - fix
+     - test or run
+   * - Q1
+     - The slow range cannot settle to 0.5 LSB 4 ns after a step: with the preamplifier's capacitance on its outputs the load alone has a 0.65 to 0.83 ns time constant, and at code zero the summing node rests 0.17 V above its level at full code, so the most significant bit's 14 uA must pull it down first.
+     - serious
+     - The settling bench loads the DAC with the preamplifier's load resistors, its range bypass and a sink of the pair's share, and the latch's inputs, but not the preamplifier's own capacitance, so that it judges the DAC. The summing node's rest level is taken up with the DAC.
+     - ``dac_settling`` at every corner and temperature on the extracted DAC.
+   * - Q2
+     - The new output latch slows the StrongARM's regeneration near metastability: tau 87 to 89 ps at slow_cold with 2u/4u first inverters against 70 ps.
+     - moderate
+     - First inverters of 1u/2u (tau 79 to 81 ps).
+     - ``block_latch`` at slow_cold; the model's metastability row.
+   * - Q3
+     - The plan quoted delay and memory of two different inverter sizes: 2u/4u read 0.090 mV of memory at code zero, 1u/2u 0.051 mV.
+     - moderate
+     - 1u/2u, with both figures taken on that circuit.
+     - ``memory``; ``delay_fast``.
+   * - Q4
+     - The memory bench takes about 28 CPU minutes a corner, which the CI time cannot hold.
+     - moderate
+     - The full memory and rate-shift sweeps run outside CI (``make memory``, ``make rate-shift``); the model's own memory decks take code zero only, with narrower windows.
+     - The CI time, recorded in the design notes.
+   * - Q5
+     - With a fixed window for the clock switch, a second cal pulse in the gap or a reset there leaves the receiver switching at the wrong time, and the slow search runs at 500 MHz with nothing to flag it.
+     - moderate
+     - The slow search waits in the gap until cal is seen low: you hold cal high, switch the clock, then lower cal. The datasheet states the sequence, and that a calibration always starts at 500 MHz.
+     - ``logic`` bench: short pulses with the switch at edges 86 and 98, cal held with the switch at edge 150, second pulses in the gap, reset in the gap; ``function_switch_early`` and ``function_switch_late``, run by hand.
+   * - Q6
+     - The decision register's hold check took the decision's earliest change at the registers' mean clock arrival, while q can move 78 ps after the edge at the clk pin, before the gated clock reaches the register.
+     - minor
+     - The decision's input delays count from the clk port (0.078 to 0.7 ns), so the flow sees and mends the hold path.
+     - ``flow`` (hold slack at the fast corner).
+   * - Q7
+     - Precharge devices of 4u kick the latch's inputs by 324 mV against 302 mV.
+     - minor
+     - The precharge stays 2u.
+     - ``block_latch``; ``kickback`` (stretch).

@@ -314,6 +314,8 @@ def run_delays(info, name):
 
 
 # memory: threshold after three decisions of 1 and of 0, at code zero
+# Without mismatch the threshold lies within a few tenths of a millivolt of zero, so the windows are
+# narrower than the memory bench's: 5 mV either way in 9 steps, then 1 mV about it in 6.
 def memory_deck(info, mode):
     with open(os.path.join(ROOT, "benches", "memory_body.inc")) as handle:
         body = handle.read()
@@ -325,7 +327,7 @@ def memory_deck(info, mode):
     return f"""* Suklat model, threshold after runs of equal decisions
 {deck.header_lines(info)}
 .param tclk=2n slowbit=0 sidebit=0 dall=0
-.csparam mode_first={mode} mode_last={mode} code_first=0 code_last=0 nwide=10 nnarrow=7
+.csparam mode_first={mode} mode_last={mode} code_first=0 code_last=0 nwide=9 nnarrow=6 wide=0.005 narrow=0.001
 {body}
 .end
 """

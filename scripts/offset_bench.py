@@ -16,7 +16,11 @@ RESET_CYCLES = 6
 RAMP_STEP = 0.1e-3
 RAMP_HALF = 16
 SETTLE = 4
-BISECTIONS = 10
+# the raw bisection: 12 steps over 50 mV either way leave 24 uV; each trial holds its input for
+# three evaluations and reads the third, the threshold of the running comparator that the
+# calibration sees (the first after the operating point lies up to about 1 mV away)
+BISECTIONS = 12
+RAW_EVALUATIONS = 3
 
 
 def held_in_reset(vdd, slow):
@@ -58,15 +62,16 @@ def raw_threshold(info, slow, added=(0.0, 0.0, 1.0)):
     vdd = info["vdd"]
     period = SLOW_PERIOD if slow else FAST_PERIOD
     line = deck.Timeline()
-    line.add(period, 0.0)
-    line.add(period, 0.0)
+    for _ in range(RAW_EVALUATIONS + 1):
+        line.add(period, 0.0)
     text = f"""* Suklat raw threshold
 {logic_and_controls(info, line, [], [], [(0.1e-9, vdd * slow)], held_in_reset(vdd, slow), added)}"""
-    tsample = 1.5 * period - 0.1e-9
+    stop = (RAW_EVALUATIONS + 0.5) * period
+    tsample = stop - 0.1e-9
     text += f"""
 .option method=gear
 .save v(q) v(clk)
-.tran 10p {1.5 * period:.6e} 0 20p
+.tran 10p {stop:.6e} 0 20p
 .control
 let lo = -0.05
 let hi = 0.05
@@ -74,7 +79,7 @@ let n = 0
 while n < {BISECTIONS}
   let mid = (lo + hi)/2
   alter VSHIFT dc = $&mid
-  tran 10p {1.5 * period:.6e} 0 20p
+  tran 10p {stop:.6e} 0 20p
   meas tran qend find v(q) at={tsample:.6e}
   if qend > {vdd / 2}
     let hi = mid

@@ -81,14 +81,19 @@ class Timeline:
 def add_calibration(line, switch_edge=SWITCH_EDGE, tag="cal"):
     """Append a calibration's cycles, fast up to the switch edge and slow from it.
 
-    Returns the cal pulse as (rise, fall): it rises in the low phase before the first edge and
-    is three periods of the first clock wide.
+    Returns the cal pulse as (rise, fall). cal rises in the low phase before the first edge and,
+    as the datasheet asks, is held until the clock has switched: it falls in the low phase before
+    edge switch_edge + 2. A calibration at one clock gets a pulse three periods wide.
     """
-    first = FAST_PERIOD if switch_edge > 1 else SLOW_PERIOD
-    rise = line.time + first / 4
+    first = len(line.cycles)
     for edge in range(1, CAL_EDGES + 1):
         line.add(FAST_PERIOD if edge < switch_edge else SLOW_PERIOD, 0.0, tag)
-    return rise, rise + 3 * first
+    start, period, _, _ = line.cycles[first]
+    rise = start + period / 4
+    if 1 < switch_edge <= CAL_EDGES - 2:
+        start, period, _, _ = line.cycles[first + switch_edge + 1]
+        return rise, start + period / 4
+    return rise, rise + 3 * period
 
 
 def pwl(points):

@@ -1,12 +1,12 @@
 # Suklat
 
-Suklat is an offset-trimmed sense-amplifier comparator for the baseband ADC of a 2.4 GHz receiver, on IHP SG13G2 with sg13_lv devices. A resistor-loaded nMOS preamplifier drives a StrongARM latch clocked straight from the clock pin, and a NAND SR latch driven by the latch's own outputs holds the decision for the whole cycle. An 8-bit binary-weighted current DAC of nMOS unit sinks, behind two identical cascodes, draws its current from one preamplifier output and so cancels the input offset. A successive-approximation trim logic in SystemVerilog finds one code per range when calibrate is pulsed, and then stops its own clock. The fast range runs at 500 MS/s; the slow range runs at 125 MS/s with the preamplifier's tail degenerated to about a fifth of its current.
+Suklat is an offset-trimmed sense-amplifier comparator for the baseband ADC of a 2.4 GHz receiver, on IHP SG13G2 with sg13_lv devices. A resistor-loaded nMOS preamplifier drives a StrongARM latch clocked straight from the clock pin, and a NAND SR latch, driven through one inverter on each of the latch's outputs so that its stored state does not load them, holds the decision for the whole cycle. An 8-bit binary-weighted current DAC of nMOS unit sinks, behind two identical cascodes, draws its current from one preamplifier output and so cancels the input offset. A successive-approximation trim logic in SystemVerilog finds one code per range, each at that range's own clock, when calibrate is raised, and then stops its own clock. The fast range runs at 500 MS/s; the slow range runs at 125 MS/s with the preamplifier's tail degenerated to about a fifth of its current.
 
 ```
  inp --+--------------+
        | short (cal)  |  preamp          latch (clk pin)   srlatch
- inn --+--------------+--[pair]--outp--[StrongARM]--lp--[NAND SR on lp, ln]--q
-                              \--outn--[         ]--ln--[                  ]--qb
+ inn --+--------------+--[pair]--outp--[StrongARM]--lp--[inv]--[NAND SR]--q
+                              \--outn--[         ]--ln--[inv]--[       ]--qb
                  eq (decided) <--------------------------------------------+
  iref --> [bias: cascode mirrors] --vtail (3 pF)--> preamp tail, degenerated when slow_a
  slow_a ->[both ranges always on] --vbn--> [trim DAC, 8 bit nMOS sinks] --side--> outp or outn
@@ -70,7 +70,7 @@ Only a run whose last line reads SIGNOFF PASS is signed off. While items stand i
 
 ## Calibration
 
-A rising edge on cal, at least two clock cycles wide, starts one calibration of both ranges with clk at 125 MHz. The logic closes the input short, which ties inp to inn behind the pins, so the source must present no difference: a source difference reaches the gates scaled by the short's share, 0.12 at typical with the 200 ohm legs of the testbench. For each range the logic clears the code, waits 4 cycles, takes five decisions and sets the side bit by their majority, then tries each magnitude bit from 7 to 0 in the same way. A calibration takes 2 x 9 x 9 cycles, about 1.3 us. Done then rises once cal has been seen low, and the logic's clock gate (sg13g2_lgcp_1) stays closed until the next calibrate. After done, slow selects the range and its stored code.
+Each range is trimmed at the clock at which it is used. Raise cal with clk at 500 MHz: the logic closes the input short, which ties inp to inn behind the pins, so the source must present no difference (a source difference reaches the gates scaled by the short's share, cal_share of the function bench). Counting from the first rising edge at which cal is high, the logic searches the fast range at edges 3 to 84 and then selects the slow range and waits. Switch clk to 125 MHz so that every period from one edge between 86 and 98 on is 8 ns, then lower cal; the slow search starts at edge 100, or two edges after cal is seen low if that is later, and ends at edge 181. For each range the logic clears the code, sets the side bit and then tries each magnitude bit from 7 to 0, each by a majority of five registered decisions after a wait of four cycles. Done then rises, and the logic's clock gate (sg13g2_lgcp_1) stays closed until the next calibrate. After done, slow selects the range and its stored code.
 
 ## Ports
 
@@ -78,10 +78,10 @@ A rising edge on cal, at least two clock cycles wide, starts one calibration of 
 |---|---|---|
 | vdd, vss | supply | 1.08 to 1.32 V |
 | inp, inn | analog in | differential input, common mode 0.80 to 0.90 V |
-| clk | in | high evaluates, low resets; 500 MHz fast, 125 MHz slow and during calibration |
+| clk | in | high evaluates, low resets; 500 MHz in the fast range, 125 MHz in the slow range, in use and while that range is calibrated |
 | iref | in | 10 uA reference current into a diode-connected device |
 | slow | in | range: 0 fast, 1 slow |
-| cal | in | rising edge starts a calibration |
+| cal | in | rising edge starts a calibration; held high until clk runs at 125 MHz |
 | rst_n | in | asynchronous reset, active low, released synchronously |
 | q, qb | out | decision, q high when inp is above inn plus the trimmed threshold |
 | done | out | high once both codes are stored |
