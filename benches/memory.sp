@@ -1,7 +1,7 @@
 * Suklat decision memory and rate shift
 
 .include ../cells/suklat_core.spice
-.param tclk=2n slowbit=0 sidebit=0 dall=0
+.param tclk=2n slowbit=0 sidebit=0 dall=0 priors=3
 * a subset of modes and codes runs with --at, e.g. mfirst=0 mlast=1 clast=0
 .param mfirst=0 mlast=2 cfirst=0 clast=2
 .csparam mode_first={mfirst} mode_last={mlast} code_first={cfirst} code_last={clast} nwide=12 nnarrow=9 wide=0.02 narrow=0.002

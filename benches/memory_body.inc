@@ -3,14 +3,15 @@
 .include suklat_fixture.inc
 .include suklat_controls.inc
 
-* three decisions at vtest + prior, then vtest
-* The input moves just after the third falling edge, so the fourth evaluation sees only vtest.
+* decisions at vtest + prior, three unless the deck sets priors, then vtest
+* The input moves just after the last prior's falling edge, so the next evaluation sees only vtest.
 .param vtest=0 prior=0.01
-VINP srcp 0 pwl(0 {vcm+(vtest+prior)/2} {3*tclk+50p} {vcm+(vtest+prior)/2} {3*tclk+100p} {vcm+vtest/2})
-VINN srcn 0 pwl(0 {vcm-(vtest+prior)/2} {3*tclk+50p} {vcm-(vtest+prior)/2} {3*tclk+100p} {vcm-vtest/2})
+VINP srcp 0 pwl(0 {vcm+(vtest+prior)/2} {priors*tclk+50p} {vcm+(vtest+prior)/2} {priors*tclk+100p} {vcm+vtest/2})
+VINN srcn 0 pwl(0 {vcm-(vtest+prior)/2} {priors*tclk+50p} {vcm-(vtest+prior)/2} {priors*tclk+100p} {vcm-vtest/2})
 
 .option method=gear reltol=1e-4
 .csparam vddc={vdd}
+.csparam priorsc={priors}
 .control
 let half = vddc/2
 let memory_worst = 0
@@ -57,8 +58,8 @@ while m <= mode_last
     let tstepc = 20p
   end
   alterparam tclk = $&tclkc
-  let tstop = 4.5*tclkc
-  let tsample = 4.5*tclkc - 0.1n
+  let tstop = (priorsc + 1.5)*tclkc
+  let tsample = tstop - 0.1n
   let k = code_first
   while k <= code_last
     if k = 0

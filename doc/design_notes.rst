@@ -243,3 +243,29 @@ Flow
 
 Decision path at the slow corner
    A trial of the flow with decision arriving 0.7 ns after the edge, the comparator's delay limit, and a one-cycle path missed by about 0.17 ns at the slow corner through the vote logic into the trial register. Changes of synthesis and placement moved it by 50 ps at most. The logic reads decision only while it calibrates, with clk at 125 MHz, so the constraints now give that input a four-cycle path.
+
+A threshold that forgets and settles
+------------------------------------
+
+The entries below follow the review of the drawn core (``doc/design_review.rst``, M1 to M8 and Q1 to Q7). Unless an entry says otherwise, each figure comes from ``signoff sim`` of one bench with the preamplifier, the latch and the DAC extracted from their layouts, at the corner named, without mismatch.
+
+Memory of the output latch
+   The memory bench (``benches/memory.sp``) bisects the threshold after three decisions of 1 and after three of 0, at code zero and at full code of either side, in the fast range at 500 and at 125 MHz and in the slow range at 125 MHz. On the landed circuit at fast_hot, 85 C, it read 0.58, 0.57 and 0.57 mV in the fast range at 500 MHz, 0.50, 0.47 and 0.47 mV at 125 MHz, and 0.44, 0.47 and 0.46 mV in the slow range: after a run of 1 the threshold lies lower, so the comparator tends to repeat its decision. The NAND latch hung its pull-up pMOS on lp and ln, and the channel of that pMOS forms with its drain at vdd or at ground according to the stored decision, so the load on the regenerating nodes followed the last decision. The 1u capacitors that were to balance it left most of it. Now lp and ln each drive one inverter alone, a second inverter drives the NAND latch, and the falling output is pulled down from the first inverter. The same bench then read 0.027, 0.051 and 0.035 mV in the fast range at 500 MHz (fast_hot, 85 C). The rising output now moves three gates after lp or ln falls instead of one, which cost about 40 ps at code zero at slow_cold, -20 C (``delay_fast``: 545 against 585 ps with the compact preamplifier).
+
+Size of the first inverters
+   First inverters of 2u/4u released the equaliser about 0.1 ns sooner, but their Miller capacitance left 0.090 mV of memory at code zero against 0.051 mV with 1u/2u, and slowed the StrongARM's regeneration at slow_cold from 70 to 87 to 89 ps against 79 to 81 ps with 1u/2u (``block_latch``, schematic). The inverters are 1u/2u.
+
+Equaliser released sooner
+   A detector that drove eq from the second inverters through two mirrored NAND half-stacks released eq 0.37 ns after the falling edge at slow_cold, -20 C, against 0.58 ns before, which was meant to let the fast range settle by the next edge. At full code, 1 mV after 0.5 V of the other sign then took 712 ps against 678 ps with the landed NOR detector (``delay_fast``, slow_cold, -20 C, landed DAC), because the outputs were released while the preamplifier still recovered from the overload. Precharge devices of 4u in place of 2u on lp and ln cost another 8 to 22 ps there and raised the latch's kick on its inputs from 302 to 324 mV. Neither was kept: with each range calibrated at its own clock, the fast range's settling at the edge no longer moves its trimmed threshold.
+
+Rate shift and the sign of the residual
+   Without mismatch the centre of the fast range's threshold lay 0.19, 0.32 and 0.26 mV higher at 500 MHz than at 125 MHz at code zero and at full code of side 1 and side 0 (landed circuit, fast_hot, 85 C). On six mismatch samples (``benches/rate_shift.sp``, code zero, fast_hot) the shift read +0.49, +0.002, +1.20, -0.34, +1.02 and +0.03 mV at centres of +0.47, +1.19, +7.78, -2.60, +12.13 and -1.56 mV: it grows with the part's offset, about 0.08 mV for each millivolt, and has its sign. The latch's own offset reaches the input through the preamplifier's gain, which at 500 MHz has not fully built up by the clock edge (3.37 against 3.51 at typical on the final circuit, the model bench's gain deck). A calibration at 125 MHz trims the threshold through the settled gain and leaves the rest at 500 MHz, and a rising ramp, which reads the threshold after a run of 0, adds half the memory. Both push the threshold of a part with a positive raw offset, which takes a positive code, further positive, which is why the 20 new samples read larger residuals at positive codes. Holding the shift under 0.1 mV on a part with a 12 mV raw offset would need the two gains to agree within 0.8%, which a resistor-loaded preamplifier cannot settle to in a 1 ns reset phase.
+
+Calibration at each range's own clock
+   Each range is now trimmed at its own clock: the fast range at 500 MHz, then a gap in which the receiver switches the clock, then the slow range at 125 MHz. The decision is registered once before the votes, so its path is one 500 MHz cycle. ``signoff sim signoff/suklat.toml offset --corner fast_hot --samples 6`` on the compact preamplifier, the new output latch and the landed DAC read a fast residual of 0.15 to 0.25 mV and a slow residual of 0.05 to 0.25 mV, where the landed circuit read up to 1.65 mV. ``function``, ``function_switch_early`` and ``function_switch_late`` (the clock switched at edges 86 and 98) at typical each stored codes of -127 and +122 and made no wrong decision.
+
+Raw threshold on the running comparator
+   The offset bench's raw bisection read the first decision after the operating point, which lies up to about 1 mV from the threshold that the running comparator shows the calibration. It now holds each trial for three evaluations and reads the third. On the six samples at fast_hot, bisected in 12 steps over 50 mV either way (24 uV), the fast range's raw thresholds moved by -0.43 to -0.11 mV and the slow range's by -0.13 to +0.01 mV (the old bisection resolved 0.1 mV). To save CI time the bench now bisects 20 mV either way in 10 steps (39 uV), and fails if a threshold ends at the window's edge.
+
+Compact preamplifier with the wrong fingers
+   A first compact drawing of the preamplifier used fingers of 4 um where the schematic has 2 um. LVS compares total widths only and passed, but the bias block's replica of the tail is made of 2u/0.4u fingers and tracks the tail only if the tail has the same fingers, and the full-code thresholds at slow_cold, -20 C, moved from about 37.5 to 33.1 mV. The drawing now holds every transistor at the schematic's finger width and count, each wide finger drawn as two 2u fingers stacked, and the thresholds read 37.4 and 37.5 mV again.

@@ -239,18 +239,29 @@ def pattern_values():
     return values[:-1]
 
 
+def stepped_source(values, period, sign, term):
+    """One input leg's PWL: a value a cycle, each moved just after the falling clock edge.
+
+    term holds {} where the value goes, in the expression of the input difference.
+    """
+    def level(value):
+        return f"{{vcm{sign}{term.format(f'{value:.6g}')}/2}}"
+
+    points = [f"0 {level(values[0])}"]
+    for cycle in range(1, len(values)):
+        start = cycle * period
+        points.append(f"{start + 50e-12:.6e} {level(values[cycle - 1])}")
+        points.append(f"{start + 100e-12:.6e} {level(values[cycle])}")
+    return "pwl(" + " ".join(points) + ")"
+
+
 def delay_deck(info, name):
     setting = RANGES[name]
     period, step = setting["period"], setting["step"]
     values = pattern_values()
 
     def source(sign):
-        points = [f"0 {{vcm{sign}(sel ? vth+({values[0]:.6g}) : vtest)/2}}"]
-        for cycle in range(1, len(values)):
-            start = cycle * period
-            points.append(f"{start + 50e-12:.6e} {{vcm{sign}(sel ? vth+({values[cycle - 1]:.6g}) : vtest)/2}}")
-            points.append(f"{start + 100e-12:.6e} {{vcm{sign}(sel ? vth+({values[cycle]:.6g}) : vtest)/2}}")
-        return "pwl(" + " ".join(points) + ")"
+        return stepped_source(values, period, sign, "(sel ? vth+({}) : vtest)")
 
     controls = os.path.join(ROOT, "benches", "suklat_controls.inc")
     hold = (HOLD_EVALUATIONS + 0.5) * period
@@ -313,9 +324,10 @@ def run_delays(info, name):
     return threshold, worst
 
 
-# memory: threshold after three decisions of 1 and of 0, at code zero
-# Without mismatch the threshold lies within a few tenths of a millivolt of zero, so the windows are
-# narrower than the memory bench's: 5 mV either way in 9 steps, then 1 mV about it in 6.
+# memory: threshold after a decision of 1 and after one of 0, at code zero
+# The output latch's state is set by one decision, so one prior serves here where the memory bench
+# takes three. Without mismatch the threshold lies within a few tenths of a millivolt of zero, so the
+# windows are narrower too: 5 mV either way in 8 steps (39 uV), then 0.25 mV about it in 5 (16 uV).
 def memory_deck(info, mode):
     with open(os.path.join(ROOT, "benches", "memory_body.inc")) as handle:
         body = handle.read()
@@ -326,8 +338,8 @@ def memory_deck(info, mode):
         body = body.replace(line, f".include {os.path.join(ROOT, 'benches', name)}")
     return f"""* Suklat model, threshold after runs of equal decisions
 {deck.header_lines(info)}
-.param tclk=2n slowbit=0 sidebit=0 dall=0
-.csparam mode_first={mode} mode_last={mode} code_first=0 code_last=0 nwide=9 nnarrow=6 wide=0.005 narrow=0.001
+.param tclk=2n slowbit=0 sidebit=0 dall=0 priors=1
+.csparam mode_first={mode} mode_last={mode} code_first=0 code_last=0 nwide=8 nnarrow=5 wide=0.005 narrow=0.00025
 {body}
 .end
 """
@@ -345,12 +357,7 @@ def gain_deck(info, period):
     values = [1e-3 if cycle % 2 else -1e-3 for cycle in range(GAIN_CYCLES + 1)]
 
     def source(sign):
-        points = [f"0 {{vcm{sign}({values[0]:.6g})/2}}"]
-        for cycle in range(1, len(values)):
-            start = cycle * period
-            points.append(f"{start + 50e-12:.6e} {{vcm{sign}({values[cycle - 1]:.6g})/2}}")
-            points.append(f"{start + 100e-12:.6e} {{vcm{sign}({values[cycle]:.6g})/2}}")
-        return "pwl(" + " ".join(points) + ")"
+        return stepped_source(values, period, sign, "({})")
 
     controls = os.path.join(ROOT, "benches", "suklat_controls.inc")
     edges = [(cycle + 0.5) * period - 10e-12 for cycle in (GAIN_CYCLES - 2, GAIN_CYCLES - 1)]

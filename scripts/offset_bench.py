@@ -16,10 +16,11 @@ RESET_CYCLES = 6
 RAMP_STEP = 0.1e-3
 RAMP_HALF = 16
 SETTLE = 4
-# the raw bisection: 12 steps over 50 mV either way leave 24 uV; each trial holds its input for
+# the raw bisection: 10 steps over 20 mV either way leave 39 uV; each trial holds its input for
 # three evaluations and reads the third, the threshold of the running comparator that the
 # calibration sees (the first after the operating point lies up to about 1 mV away)
-BISECTIONS = 12
+RAW_WINDOW = 0.02
+BISECTIONS = 10
 RAW_EVALUATIONS = 3
 
 
@@ -73,8 +74,8 @@ def raw_threshold(info, slow, added=(0.0, 0.0, 1.0)):
 .save v(q) v(clk)
 .tran 10p {stop:.6e} 0 20p
 .control
-let lo = -0.05
-let hi = 0.05
+let lo = {-RAW_WINDOW}
+let hi = {RAW_WINDOW}
 let n = 0
 while n < {BISECTIONS}
   let mid = (lo + hi)/2
@@ -98,7 +99,10 @@ echo "raw_threshold = $&vth"
     log = deck.run_ngspice(text, f"raw_{'slow' if slow else 'fast'}{moved}", info)
     for row in log.splitlines():
         if row.startswith("raw_threshold = "):
-            return float(row.split("=")[1])
+            threshold = float(row.split("=")[1])
+            if abs(threshold) > RAW_WINDOW * (1 - 2.0 ** (1 - BISECTIONS)):
+                raise deck.BenchError(f"the raw threshold {threshold * 1e3:.2f} mV ends at the window's edge")
+            return threshold
     raise deck.BenchError("the bisection printed no threshold")
 
 
