@@ -13,26 +13,40 @@ Xunit2 tail2 vbn vss vss sg13_lv_nmos w=1.2u l=1u ng=4 as=0.318p ad=0.228p ps=3.
 Xunit1 tail1 vbn vss vss sg13_lv_nmos w=0.6u l=1u ng=2 as=0.204p ad=0.114p ps=2.56u pd=1.36u
 Xunit0 tail0 vbn vss vss sg13_lv_nmos w=0.3u l=1u ng=1 as=0.102p ad=0.102p ps=1.28u pd=1.28u
 
+* hold the unit drains
+* One cascode a bit, 156 nm a unit at 0.3 um (bits 1 and 0 at the 0.3u floor, bit 0 longer), holds
+* tail k near 0.21 V whatever the summing and dump nodes do, so the unit current does not follow the
+* code and a code step does not kick vbn through the units' gate-drain capacitance. The unit density
+* keeps them in weak inversion, where 0.15 V across them holds a tail within a few mV.
+Xcbit7 steer7 vcb tail7 vss sg13_lv_nmos w=20u l=0.3u ng=8 as=4.55p ad=3.8p ps=28.64u pd=23.04u
+Xcbit6 steer6 vcb tail6 vss sg13_lv_nmos w=10u l=0.3u ng=4 as=2.65p ad=1.9p ps=17.12u pd=11.52u
+Xcbit5 steer5 vcb tail5 vss sg13_lv_nmos w=5u l=0.3u ng=2 as=1.7p ad=0.95p ps=11.36u pd=5.76u
+Xcbit4 steer4 vcb tail4 vss sg13_lv_nmos w=2.5u l=0.3u ng=1 as=0.85p ad=0.85p ps=5.68u pd=5.68u
+Xcbit3 steer3 vcb tail3 vss sg13_lv_nmos w=1.25u l=0.3u ng=1 as=0.425p ad=0.425p ps=3.18u pd=3.18u
+Xcbit2 steer2 vcb tail2 vss sg13_lv_nmos w=0.62u l=0.3u ng=1 as=0.2108p ad=0.2108p ps=1.92u pd=1.92u
+Xcbit1 steer1 vcb tail1 vss sg13_lv_nmos w=0.32u l=0.3u ng=1 as=0.1088p ad=0.1088p ps=1.32u pd=1.32u
+Xcbit0 steer0 vcb tail0 vss sg13_lv_nmos w=0.3u l=0.58u ng=1 as=0.102p ad=0.102p ps=1.28u pd=1.28u
+
 * steer each bit to sum or dump
-* Widths scale with the bit current (80 nm a unit, 0.3u floor), so bits 3 to 7 drop the same 4 to 11 mV
-* at full unit current (16 mV at 0.4 uA and ss) and the units' drains stay level between bits; lower bits drop less.
-* Sum and dump switches are identical. Minimum length: the drop, not the leakage, matters here.
-Xsum7 sum sg7 tail7 vss sg13_lv_nmos w=10.24u l=0.13u ng=8 as=2.3296p ad=1.9456p ps=16.44u pd=13.28u
-Xdump7 dump dg7 tail7 vss sg13_lv_nmos w=10.24u l=0.13u ng=8 as=2.3296p ad=1.9456p ps=16.44u pd=13.28u
-Xsum6 sum sg6 tail6 vss sg13_lv_nmos w=5.12u l=0.13u ng=4 as=1.3568p ad=0.9728p ps=9.8u pd=6.64u
-Xdump6 dump dg6 tail6 vss sg13_lv_nmos w=5.12u l=0.13u ng=4 as=1.3568p ad=0.9728p ps=9.8u pd=6.64u
-Xsum5 sum sg5 tail5 vss sg13_lv_nmos w=2.56u l=0.13u ng=2 as=0.8704p ad=0.4864p ps=6.48u pd=3.32u
-Xdump5 dump dg5 tail5 vss sg13_lv_nmos w=2.56u l=0.13u ng=2 as=0.8704p ad=0.4864p ps=6.48u pd=3.32u
-Xsum4 sum sg4 tail4 vss sg13_lv_nmos w=1.28u l=0.13u ng=1 as=0.4352p ad=0.4352p ps=3.24u pd=3.24u
-Xdump4 dump dg4 tail4 vss sg13_lv_nmos w=1.28u l=0.13u ng=1 as=0.4352p ad=0.4352p ps=3.24u pd=3.24u
-Xsum3 sum sg3 tail3 vss sg13_lv_nmos w=0.64u l=0.13u ng=1 as=0.2176p ad=0.2176p ps=1.96u pd=1.96u
-Xdump3 dump dg3 tail3 vss sg13_lv_nmos w=0.64u l=0.13u ng=1 as=0.2176p ad=0.2176p ps=1.96u pd=1.96u
-Xsum2 sum sg2 tail2 vss sg13_lv_nmos w=0.32u l=0.13u ng=1 as=0.1088p ad=0.1088p ps=1.32u pd=1.32u
-Xdump2 dump dg2 tail2 vss sg13_lv_nmos w=0.32u l=0.13u ng=1 as=0.1088p ad=0.1088p ps=1.32u pd=1.32u
-Xsum1 sum sg1 tail1 vss sg13_lv_nmos w=0.3u l=0.13u ng=1 as=0.102p ad=0.102p ps=1.28u pd=1.28u
-Xdump1 dump dg1 tail1 vss sg13_lv_nmos w=0.3u l=0.13u ng=1 as=0.102p ad=0.102p ps=1.28u pd=1.28u
-Xsum0 sum sg0 tail0 vss sg13_lv_nmos w=0.3u l=0.13u ng=1 as=0.102p ad=0.102p ps=1.28u pd=1.28u
-Xdump0 dump dg0 tail0 vss sg13_lv_nmos w=0.3u l=0.13u ng=1 as=0.102p ad=0.102p ps=1.28u pd=1.28u
+* 20 nm a unit (0.3u floor): the held tails make the drop matter only for headroom, and every
+* gate's channel charge lands on the summing node at a step, so the switches are as small as the
+* drop allows (under 40 mV at full scale, slow_cold). Sum and dump switches are identical.
+Xsum7 sum sg7 steer7 vss sg13_lv_nmos w=2.56u l=0.13u ng=1 as=0.8704p ad=0.8704p ps=5.8u pd=5.8u
+Xdump7 dump dg7 steer7 vss sg13_lv_nmos w=2.56u l=0.13u ng=1 as=0.8704p ad=0.8704p ps=5.8u pd=5.8u
+Xsum6 sum sg6 steer6 vss sg13_lv_nmos w=1.28u l=0.13u ng=1 as=0.4352p ad=0.4352p ps=3.24u pd=3.24u
+Xdump6 dump dg6 steer6 vss sg13_lv_nmos w=1.28u l=0.13u ng=1 as=0.4352p ad=0.4352p ps=3.24u pd=3.24u
+Xsum5 sum sg5 steer5 vss sg13_lv_nmos w=0.64u l=0.13u ng=1 as=0.2176p ad=0.2176p ps=1.96u pd=1.96u
+Xdump5 dump dg5 steer5 vss sg13_lv_nmos w=0.64u l=0.13u ng=1 as=0.2176p ad=0.2176p ps=1.96u pd=1.96u
+Xsum4 sum sg4 steer4 vss sg13_lv_nmos w=0.3u l=0.13u ng=1 as=0.102p ad=0.102p ps=1.28u pd=1.28u
+Xdump4 dump dg4 steer4 vss sg13_lv_nmos w=0.3u l=0.13u ng=1 as=0.102p ad=0.102p ps=1.28u pd=1.28u
+Xsum3 sum sg3 steer3 vss sg13_lv_nmos w=0.3u l=0.13u ng=1 as=0.102p ad=0.102p ps=1.28u pd=1.28u
+Xdump3 dump dg3 steer3 vss sg13_lv_nmos w=0.3u l=0.13u ng=1 as=0.102p ad=0.102p ps=1.28u pd=1.28u
+Xsum2 sum sg2 steer2 vss sg13_lv_nmos w=0.3u l=0.13u ng=1 as=0.102p ad=0.102p ps=1.28u pd=1.28u
+Xdump2 dump dg2 steer2 vss sg13_lv_nmos w=0.3u l=0.13u ng=1 as=0.102p ad=0.102p ps=1.28u pd=1.28u
+Xsum1 sum sg1 steer1 vss sg13_lv_nmos w=0.3u l=0.13u ng=1 as=0.102p ad=0.102p ps=1.28u pd=1.28u
+Xdump1 dump dg1 steer1 vss sg13_lv_nmos w=0.3u l=0.13u ng=1 as=0.102p ad=0.102p ps=1.28u pd=1.28u
+Xsum0 sum sg0 steer0 vss sg13_lv_nmos w=0.3u l=0.13u ng=1 as=0.102p ad=0.102p ps=1.28u pd=1.28u
+Xdump0 dump dg0 steer0 vss sg13_lv_nmos w=0.3u l=0.13u ng=1 as=0.102p ad=0.102p ps=1.28u pd=1.28u
 
 * drive the switch gates, make before break
 * An inverter and two cross-coupled NAND gates a bit: the gate that turns on rises one NAND delay before
@@ -132,38 +146,48 @@ Xppna pp side ppm vss sg13_lv_nmos w=1u l=0.13u ng=1 as=0.34p ad=0.34p ps=2.68u 
 Xppnb ppm pn vss vss sg13_lv_nmos w=1u l=0.13u ng=1 as=0.34p ad=0.34p ps=2.68u pd=2.68u
 
 * select the output port
-* 16u ports drop under 10 mV at full scale (7 mV at ss, 0.3 uA units); both identical, so either output
-* sees the same.
-Xportp srcp pp sum vss sg13_lv_nmos w=16u l=0.13u ng=8 as=3.64p ad=3.04p ps=23.64u pd=19.04u
-Xportn srcn pn sum vss sg13_lv_nmos w=16u l=0.13u ng=8 as=3.64p ad=3.04p ps=23.64u pd=19.04u
+* 4u: the port's channel sits on the summing node, which slows the first step more than the drop
+* (60 mV at full scale, slow_cold) costs. Both identical, so either output sees the same.
+Xportp srcp pp sum vss sg13_lv_nmos w=4u l=0.13u ng=2 as=1.36p ad=0.76p ps=9.36u pd=4.76u
+Xportn srcn pn sum vss sg13_lv_nmos w=4u l=0.13u ng=2 as=1.36p ad=0.76p ps=9.36u pd=4.76u
 
 * bleed every cascode
-* One unit from vbn at each cascode source keeps the unselected cascode conducting and gives both outputs
-* the same load whatever the side; the two output bleeds cancel in the output difference. The dump's
-* own unit holds dump near sum at full code, where no bit is dumped, so a bit that leaves the sum
-* for the dump does not step its drain by half a volt.
-Xbleedp srcp vbn vss vss sg13_lv_nmos w=0.3u l=1u ng=1 as=0.102p ad=0.102p ps=1.28u pd=1.28u
-Xbleedn srcn vbn vss vss sg13_lv_nmos w=0.3u l=1u ng=1 as=0.102p ad=0.102p ps=1.28u pd=1.28u
+* Eight units, held like the bits, at each output cascode's source keep the unselected cascode
+* conducting and the selected one near its working current at code 0, which shrinks the summing
+* node's swing on the first step. Both outputs get the same bleed, which cancels in their difference.
+* The dump's own unit holds dump up at full code, where no bit is dumped.
+Xbleedp bleedp vbn vss vss sg13_lv_nmos w=2.4u l=1u ng=8 as=0.546p ad=0.456p ps=6.64u pd=5.44u
+Xbleedn bleedn vbn vss vss sg13_lv_nmos w=2.4u l=1u ng=8 as=0.546p ad=0.456p ps=6.64u pd=5.44u
+Xcbleedp srcp vcb bleedp vss sg13_lv_nmos w=1.28u l=0.3u ng=1 as=0.4352p ad=0.4352p ps=3.24u pd=3.24u
+Xcbleedn srcn vcb bleedn vss sg13_lv_nmos w=1.28u l=0.3u ng=1 as=0.4352p ad=0.4352p ps=3.24u pd=3.24u
 Xbleedd dump vbn vss vss sg13_lv_nmos w=0.3u l=1u ng=1 as=0.102p ad=0.102p ps=1.28u pd=1.28u
 
 * cascode the outputs and the dump
-* Three identical 20u/0.3u devices: about 0.12 V saturation voltage at 100 uA and ss, so an output above
-* 0.35 V keeps its cascode saturated; 0.3 um rather than 0.13 um for output resistance. Drains on the inner strips.
-* The dump cascode's drain sits at vdd, so dump rides 10 to 17 mV above sum at mid code (its lower threshold
-* from the higher drain voltage, plus the port drop); at the major transitions that costs under 0.03 LSB.
-Xcascp outp vcn srcp vss sg13_lv_nmos w=20u l=0.3u ng=8 as=4.55p ad=3.8p ps=28.64u pd=23.04u
-Xcascn outn vcn srcn vss sg13_lv_nmos w=20u l=0.3u ng=8 as=4.55p ad=3.8p ps=28.64u pd=23.04u
-Xcascd vdd vcn dump vss sg13_lv_nmos w=20u l=0.3u ng=8 as=4.55p ad=3.8p ps=28.64u pd=23.04u
+* Three identical 8u/0.3u devices: the output cascode's drain and gate charge set the DAC's share of
+* the preamplifier's output pole and of the summing node; at full scale and slow_cold bit 7's tail
+* sags about 20 mV for it. A larger dump cascode kicks vcn harder through its gate-source capacitance.
+Xcascp outp vcn srcp vss sg13_lv_nmos w=8u l=0.3u ng=2 as=2.72p ad=1.52p ps=17.36u pd=8.76u
+Xcascn outn vcn srcn vss sg13_lv_nmos w=8u l=0.3u ng=2 as=2.72p ad=1.52p ps=17.36u pd=8.76u
+Xcascd vdd vcn dump vss sg13_lv_nmos w=8u l=0.3u ng=2 as=2.72p ad=1.52p ps=17.36u pd=8.76u
 
 * bias the cascode gates
-* 2 units from vbn, mirrored 2:2 by long pMOS (2 um for matching), feed a stack of 7 short nMOS
-* (0.35u/0.13u) with one gate. Their halo-raised threshold puts vcn about 0.2 V above a cascode's
-* gate-source voltage at full scale, so sum and dump sit at 0.19 to 0.24 V in both ranges and at
-* every corner. The bias takes 4 units, 1.6% of full scale (more where the reference
-* units' drains sit high).
+* 2 units from vbn, mirrored by long pMOS (2 um for matching), feed two stacks of seven short nMOS,
+* each with one gate, whose halo-raised threshold sets the level above a cascode's gate-source voltage.
+* vcb takes 2 units into 0.3u devices, which puts the tails near 0.21 V. vcn takes 12 units into 0.35u
+* devices, 0.19 to 0.23 V higher, so that the steer nodes sit well above the bit cascodes' knee up to
+* half scale: with 8 units the tails followed the dump node and kicked vbn, which left 0.4 LSB
+* 4 ns after the first step at fast_hot. The bias takes 16 units, 6.3% of full scale.
 Xbref pgate vbn vss vss sg13_lv_nmos w=0.6u l=1u ng=2 as=0.204p ad=0.114p ps=2.56u pd=1.36u
 Xbdiode pgate pgate vdd vdd sg13_lv_pmos w=1u l=2u ng=2 as=0.34p ad=0.19p ps=3.36u pd=1.76u
-Xbmirror vcn pgate vdd vdd sg13_lv_pmos w=1u l=2u ng=2 as=0.34p ad=0.19p ps=3.36u pd=1.76u
+Xbhold vcb pgate vdd vdd sg13_lv_pmos w=1u l=2u ng=2 as=0.34p ad=0.19p ps=3.36u pd=1.76u
+Xbmirror vcn pgate vdd vdd sg13_lv_pmos w=6u l=2u ng=12 as=1.29p ad=1.14p ps=12.16u pd=10.56u
+Xhstack1 vcb vcb vhs1 vss sg13_lv_nmos w=0.3u l=0.13u ng=1 as=0.102p ad=0.102p ps=1.28u pd=1.28u
+Xhstack2 vhs1 vcb vhs2 vss sg13_lv_nmos w=0.3u l=0.13u ng=1 as=0.102p ad=0.102p ps=1.28u pd=1.28u
+Xhstack3 vhs2 vcb vhs3 vss sg13_lv_nmos w=0.3u l=0.13u ng=1 as=0.102p ad=0.102p ps=1.28u pd=1.28u
+Xhstack4 vhs3 vcb vhs4 vss sg13_lv_nmos w=0.3u l=0.13u ng=1 as=0.102p ad=0.102p ps=1.28u pd=1.28u
+Xhstack5 vhs4 vcb vhs5 vss sg13_lv_nmos w=0.3u l=0.13u ng=1 as=0.102p ad=0.102p ps=1.28u pd=1.28u
+Xhstack6 vhs5 vcb vhs6 vss sg13_lv_nmos w=0.3u l=0.13u ng=1 as=0.102p ad=0.102p ps=1.28u pd=1.28u
+Xhstack7 vhs6 vcb vss vss sg13_lv_nmos w=0.3u l=0.13u ng=1 as=0.102p ad=0.102p ps=1.28u pd=1.28u
 Xstack1 vcn vcn vcs1 vss sg13_lv_nmos w=0.35u l=0.13u ng=1 as=0.119p ad=0.119p ps=1.38u pd=1.38u
 Xstack2 vcs1 vcn vcs2 vss sg13_lv_nmos w=0.35u l=0.13u ng=1 as=0.119p ad=0.119p ps=1.38u pd=1.38u
 Xstack3 vcs2 vcn vcs3 vss sg13_lv_nmos w=0.35u l=0.13u ng=1 as=0.119p ad=0.119p ps=1.38u pd=1.38u
@@ -171,8 +195,9 @@ Xstack4 vcs3 vcn vcs4 vss sg13_lv_nmos w=0.35u l=0.13u ng=1 as=0.119p ad=0.119p 
 Xstack5 vcs4 vcn vcs5 vss sg13_lv_nmos w=0.35u l=0.13u ng=1 as=0.119p ad=0.119p ps=1.38u pd=1.38u
 Xstack6 vcs5 vcn vcs6 vss sg13_lv_nmos w=0.35u l=0.13u ng=1 as=0.119p ad=0.119p ps=1.38u pd=1.38u
 Xstack7 vcs6 vcn vss vss sg13_lv_nmos w=0.35u l=0.13u ng=1 as=0.119p ad=0.119p ps=1.38u pd=1.38u
-* hold vcn against the outputs' common kicks through the cascodes' gate-drain capacitance
-* About 0.45 pF: cuts the differential response to a 20 mV common step at full code from 4 to 1.4 mV.
-Xdecap vss vcn vss vss sg13_lv_nmos w=10u l=5u ng=1 as=3.4p ad=3.4p ps=20.68u pd=20.68u
+* hold both cascode biases against the kicks of their gates' channel and overlap charge
+* About 0.45 pF each: vcb moves the tails one for one, and vcn moves every steer node.
+Xdecapb vss vcb vss vss sg13_lv_nmos w=10u l=5u ng=2 as=3.4p ad=1.9p ps=21.36u pd=10.76u
+Xdecap vss vcn vss vss sg13_lv_nmos w=10u l=5u ng=2 as=3.4p ad=1.9p ps=21.36u pd=10.76u
 
 .ends suklat_dac

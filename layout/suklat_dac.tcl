@@ -1,410 +1,607 @@
 # Suklat trim DAC layout
 source layout/suklat_primitives.tcl
 
-# Snap to the 5 nm grid
-proc suklat_dac_um {value} {
-    return [format %.3fum [expr {round($value * 200.0) / 200.0}]]
+# Space the unit rows to leave room for the vbn vias
+set dac_row_pitch 1.32
+
+# Interleave the bits about the array's centre, by column and in the two mixed columns by row
+set dac_columns {tail7 tail6 tail7 tail5 tail7 tail6 tail7 mixed mixed tail7 tail6 tail7 tail5 tail7 tail6 tail7}
+set dac_mixed_left {tail4 tail3 tail4 tail2 tail1 tail4 tail3 tail4}
+set dac_mixed_right {tail4 tail3 tail4 pgate tail2 tail4 tail3 tail4}
+
+# Take bit 0 from the top row's left end
+set dac_corner_tail tail0
+
+# Place the mixed columns' tracks
+set dac_tracks {tail1 -3.45 tail3 -2.41 tail4 0 tail2 2.41 pgate 3.45}
+
+# Stack the tail buses above the array
+set dac_buses {tail7 13.0 tail6 13.52 tail5 14.04 tail4 14.56 tail3 15.08 tail2 15.6 tail1 16.12 tail0 16.64}
+
+# Set the heights of the bit cascodes, tracks, switches and drivers
+set dac_row_a_top 19.6
+set dac_steer_y 20.82
+set dac_dump_y 20.3
+set dac_sum_y 21.34
+set dac_row_b_bottom 21.9
+set dac_vss_rail 25.45
+set dac_n_top 27.05
+set dac_p_bottom 29.25
+set dac_vdd_rail 30.9
+set dac_track_dbdg 27.55
+set dac_track_sg 28.05
+set dac_track_d 28.75
+set dac_slice_pitch 4.6
+set dac_slices {7 5 3 1 side 0 2 4 6}
+
+# Set the heights of the bias
+set dac_pmos_y -2.2
+set dac_bias_vdd -3.15
+set dac_vcn_bus -4.0
+set dac_vcb_bus -4.55
+
+# Run the bias, supply and dump lines up the edges on Metal4
+set dac_edge_vcb -27.0
+set dac_edge_vcn 26.4
+set dac_edge_vdd -27.6
+set dac_edge_dump 27.0
+
+# Drop a via from Metal1 up to the given metal, with pads large enough for each metal's minimum area
+proc dac_stack {x y top} {
+    suklat_via via1 metal1 metal2 $x $y
+    if {$top >= 2} {
+        suklat_rect metal2 [expr {$x - 0.15}] [expr {$y - 0.25}] [expr {$x + 0.15}] [expr {$y + 0.25}]
+    }
+    if {$top >= 3} {
+        suklat_via via2 metal2 metal3 $x $y
+        suklat_rect metal3 [expr {$x - 0.15}] [expr {$y - 0.25}] [expr {$x + 0.15}] [expr {$y + 0.25}]
+    }
+    if {$top >= 4} {
+        suklat_via via3 metal3 metal4 $x $y
+    }
 }
 
-proc suklat_dac_rect {layer x1 y1 x2 y2} {
-    box [suklat_dac_um $x1] [suklat_dac_um $y1] [suklat_dac_um $x2] [suklat_dac_um $y2]
-    paint $layer
+# Place a generated device with its diffusion centred on (x, y)
+proc dac_mos {name type x y w l nf args} {
+    suklat_device $name $type $x $y w $w l $l nf $nf {*}$args
 }
 
-# Magic cuts one 0.19 um via from a 0.29 um square
-proc suklat_dac_via {layer x y} {
-    suklat_dac_rect $layer [expr {$x - 0.145}] [expr {$y - 0.145}] [expr {$x + 0.145}] [expr {$y + 0.145}]
+# Find contact i of a device centred on x
+proc dac_contact {x l nf i} {
+    return [expr {$x + ($i - $nf / 2.0) * ($l + 0.38)}]
 }
 
-# Draw a tie 0.5 um wide
-# Magic cuts contacts right to the edge of a contact type, so the diffusion and Metal1 are drawn around it.
-proc suklat_dac_tie {kind x y1 y2} {
-    set diffusion [expr {$kind eq "n" ? "psd" : "nsd"}]
-    set contact [expr {$kind eq "n" ? "psc" : "nsc"}]
-    suklat_dac_rect $diffusion $x $y1 [expr {$x + 0.5}] $y2
-    suklat_dac_rect $contact [expr {$x + 0.07}] [expr {$y1 + 0.07}] [expr {$x + 0.43}] [expr {$y2 - 0.07}]
-    suklat_dac_rect metal1 [expr {$x + 0.02}] [expr {$y1 + 0.02}] [expr {$x + 0.48}] [expr {$y2 - 0.02}]
+# Tie the substrate under a Metal1 strip
+proc dac_ptap {x1 y1 x2 y2} {
+    suklat_rect psd $x1 $y1 $x2 $y2
+    suklat_rect psc [expr {$x1 + 0.07}] [expr {$y1 + 0.07}] [expr {$x2 - 0.07}] [expr {$y2 - 0.07}]
+    suklat_rect metal1 $x1 $y1 $x2 $y2
 }
 
-# Place one generator device with its lower left corner at x y
-proc suklat_dac_gencell {name kind w l nf x y sdvias} {
-    box [suklat_dac_um $x] [suklat_dac_um $y] [suklat_dac_um $x] [suklat_dac_um $y]
-    magic::gencell sg13g2::sg13_lv_${kind}mos $name w $w l $l nf $nf topc 0 botc 1 guard 0 \
-        conn_gates 1 doports 0 viagate 0 viasrc $sdvias viadrn $sdvias
+# Tie the well under a Metal1 strip
+proc dac_ntap {x1 y1 x2 y2} {
+    suklat_rect nsd $x1 $y1 $x2 $y2
+    suklat_rect nsc [expr {$x1 + 0.07}] [expr {$y1 + 0.07}] [expr {$x2 - 0.07}] [expr {$y2 - 0.07}]
+    suklat_rect metal1 $x1 $y1 $x2 $y2
 }
 
-# Plan a row, with stubs up from sources and drains and down from gates
-proc suklat_dac_plan_row {kind items} {
-    set x 0.0
-    set placed {}
-    set up {}
-    set down {}
-    set height 1.2
-    foreach item $items {
-        if {[lindex $item 0] eq "tap"} {
-            set net [expr {$kind eq "n" ? "vss" : "vdd"}]
-            lappend placed [list tap $x]
-            lappend up [list [expr {$x + 0.25}] 0.62 $net]
-            set x [expr {$x + 1.1}]
+# Label an inner net on metal
+proc dac_label {name layer x y} {
+    box values [suklat_snap $x] [suklat_snap $y] [suklat_snap $x] [suklat_snap $y]
+    label $name c $layer
+}
+
+# Draw one row of 34 unit fingers
+# kind is active (bleeds at the ends, pairs between), bottom (all dummies) or top (bit 0 and the
+# dump bleed at the ends, dummies between). Drains of active rows go up on Metal2.
+proc dac_unit_row {name y kind} {
+    dac_mos $name sg13_lv_nmos 0 $y 0.3 1 34 topc 1 botc 0
+    set x0 [dac_contact 0 1 34 0]
+    set x34 [dac_contact 0 1 34 34]
+
+    # Strap the sources and the gates
+    suklat_rect metal1 -25.9 [expr {$y - 0.60}] 25.9 [expr {$y - 0.42}]
+    if {$kind eq "active"} {
+        suklat_rect metal1 -25.15 [expr {$y + 0.29}] 25.15 [expr {$y + 0.45}]
+        foreach side {-1 1} {
+            suklat_via via1 metal1 metal2 [expr {$side * 25.0}] [expr {$y + 0.37}]
+        }
+    } else {
+        set inset [expr {$kind eq "top" ? 1.59 : -0.13}]
+        suklat_rect metal1 [expr {$x0 + $inset}] [expr {$y + 0.29}] [expr {$x34 - $inset}] [expr {$y + 0.45}]
+    }
+
+    for {set i 0} {$i <= 34} {incr i} {
+        set x [dac_contact 0 1 34 $i]
+        if {$kind eq "active" && $i % 2 == 0} {
+            suklat_rect metal1 [expr {$x - 0.16}] [expr {$y - 0.2}] [expr {$x + 0.16}] [expr {$y + 0.1}]
+            suklat_rect via1 [expr {$x - 0.1}] [expr {$y - 0.15}] [expr {$x + 0.1}] [expr {$y + 0.05}]
             continue
         }
-        lassign $item name w l nf even odd gate
-        set pitch [expr {$l + 0.38}]
-        set inset [expr {$kind eq "p" ? 0.46 : 0.15}]
-        for {set k 0} {$k <= $nf} {incr k} {
-            lappend up [list [expr {$x + $inset + $k * $pitch}] 0.47 [expr {$k % 2 ? $odd : $even}]]
-        }
-        set gx [expr {$x + $inset + $pitch / 2.0}]
-        lappend down [list $gx -0.1 $gate]
-        lappend placed [list device $x $name $w $l $nf $gx $inset $pitch]
-        set height [expr {max($height, 0.37 + $w + 0.45)}]
-        set x [expr {$x + $nf * $pitch + 0.3 + ($kind eq "p" ? 0.62 : 0.0) + 0.6}]
-    }
-    return [dict create kind $kind placed $placed up $up down $down height $height width $x]
-}
-
-# Draw a planned row at base y and return its stubs at their drawn heights
-proc suklat_dac_draw_row {plan y} {
-    set kind [dict get $plan kind]
-    foreach part [dict get $plan placed] {
-        if {[lindex $part 0] eq "tap"} {
-            set x [lindex $part 1]
-            suklat_dac_tie $kind $x [expr {$y + 0.37}] [expr {$y + 0.87}]
-            suklat_dac_via via1 [expr {$x + 0.25}] [expr {$y + 0.62}]
+        if {$kind eq "top" && ($i == 0 || $i == 34)} {
             continue
         }
-        lassign $part - x name w l nf gx inset pitch
-        suklat_dac_gencell $name $kind $w $l $nf $x $y 100
+        # Keep the contacts beside bit 0 and the dump bleed off their gates' Metal1
+        set up [expr {$kind ne "active" && !($kind eq "top" && ($i == 1 || $i == 33))}]
+        suklat_rect metal1 [expr {$x - 0.13}] [expr {$y - 0.60}] [expr {$x + 0.13}] [expr {$up ? $y + 0.45 : $y + 0.08}]
+    }
 
-        # Widen narrow contacts to the Metal1 area
-        if {$w < 0.5} {
-            for {set k 0} {$k <= $nf} {incr k} {
-                set cx [expr {$x + $inset + $k * $pitch}]
-                suklat_dac_rect metal1 [expr {$cx - 0.15}] [expr {$y + 0.415}] [expr {$cx + 0.15}] [expr {$y + 0.37 + $w + 0.25}]
-            }
+    # Bring bit 0 and the dump bleed out to their own columns, and their gates to vbn
+    if {$kind eq "top"} {
+        foreach side {-1 1} x [list $x0 $x34] {
+            suklat_rect metal1 [expr {$x - $side * 0.16}] [expr {$y - 0.2}] [expr {$side * 24.35}] [expr {$y + 0.1}]
+            suklat_rect metal1 [expr {$side * 25.15}] [expr {$y + 0.29}] [expr {$x - $side * 0.6}] [expr {$y + 0.45}]
+            suklat_via via1 metal1 metal2 [expr {$side * 25.0}] [expr {$y + 0.37}]
         }
-
-        # Put the gate via below the poly contact
-        suklat_dac_rect metal1 [expr {$gx - 0.145}] [expr {$y - 0.25}] [expr {$gx + 0.145}] [expr {$y + 0.23}]
-        suklat_dac_via via1 $gx [expr {$y - 0.105}]
     }
-    if {$kind eq "p"} {
-        suklat_dac_rect nwell -0.8 [expr {$y - 0.1}] [expr {[dict get $plan width] + 0.2}] \
-            [expr {$y + [dict get $plan height] - 0.05}]
-    }
-    set result {}
-    foreach side {up down} {
-        set stubs {}
-        foreach stub [dict get $plan $side] {
-            lassign $stub x dy net
-            lappend stubs [list $x [expr {$y + $dy}] $net]
-        }
-        lappend result $stubs
-    }
-    return $result
 }
 
-# Pack the tracks of one side of a channel
-# Nets with a trunk run to it, so only local nets share a track.
-proc suklat_dac_tracks {stubs} {
-    global suklat_dac_trunk
-    set spans {}
-    foreach stub $stubs {
-        lassign $stub x y net
-        if {![dict exists $spans $net]} {
-            dict set spans $net [list $x $x]
-        }
-        lassign [dict get $spans $net] low high
-        dict set spans $net [list [expr {min($low, $x)}] [expr {max($high, $x)}]]
+# Draw the unit array: eight active rows between dummy rows, with its columns, tracks and spines
+proc dac_array {} {
+    global dac_row_pitch dac_columns dac_mixed_left dac_mixed_right dac_tracks dac_buses dac_corner_tail
+    set top_row [expr {9 * $dac_row_pitch}]
+    dac_unit_row urow0 0 bottom
+    for {set k 1} {$k <= 8} {incr k} {
+        dac_unit_row urow$k [expr {$k * $dac_row_pitch}] active
     }
-    set order {}
-    dict for {net span} $spans {
-        lassign $span low high
-        if {[dict exists $suklat_dac_trunk $net]} {
-            set high [dict get $suklat_dac_trunk $net]
-        }
-        if {$high - $low < 0.4} {
-            set high [expr {$low + 0.4}]
-        }
-        lappend order [list $low $high $net]
+    dac_unit_row urow9 $top_row top
+
+    # Run the whole bit columns up to their buses
+    set row1 $dac_row_pitch
+    for {set j 0} {$j < 16} {incr j} {
+        set net [lindex $dac_columns $j]
+        if {$net eq "mixed"} continue
+        set x [dac_contact 0 1 34 [expr {2 * $j + 2}]]
+        set top [dict get $dac_buses $net]
+        suklat_vwire metal2 $x [expr {$row1 - 0.05}] $top
+        suklat_via via2 metal2 metal3 $x $top
     }
-    set ends {}
-    set assigned {}
-    foreach span [lsort -real -index 0 $order] {
-        lassign $span low high net
-        set track -1
-        for {set t 0} {$t < [llength $ends]} {incr t} {
-            if {[lindex $ends $t] + 0.9 < $low} {
-                set track $t
-                break
-            }
+
+    # Jog each mixed drain to its track, the left column low and the right column high
+    for {set r 0} {$r < 8} {incr r} {
+        set y [expr {($r + 1) * $dac_row_pitch}]
+        foreach net [list [lindex $dac_mixed_left $r] [lindex $dac_mixed_right $r]] x {-1.38 1.38} lift {0 0.52} {
+            set track [dict get $dac_tracks $net]
+            set jog [expr {$y - 0.05 + $lift}]
+            suklat_rect metal2 [expr {$x - 0.15}] [expr {$y - 0.35}] [expr {$x + 0.15}] [expr {max($jog + 0.15, $y + 0.15)}]
+            suklat_via via2 metal2 metal3 $x $jog
+            suklat_hwire metal3 $x $track $jog
+            suklat_via via2 metal2 metal3 $track $jog
+            dict lappend reach $net $jog
         }
-        if {$track < 0} {
-            set track [llength $ends]
-            lappend ends $high
+    }
+
+    # Run the tracks: the tails up to their buses, pgate down to the pMOS diode
+    foreach {net x} $dac_tracks {
+        set levels [lsort -real [dict get $reach $net]]
+        if {$net eq "pgate"} {
+            suklat_vwire metal2 $x -1.73 [lindex $levels end]
         } else {
-            lset ends $track $high
+            set top [dict get $dac_buses $net]
+            suklat_vwire metal2 $x [lindex $levels 0] $top
+            suklat_via via2 metal2 metal3 $x $top
         }
-        dict set assigned $net [list $track $low $high]
     }
-    return [list [llength $ends] $assigned]
+
+    # Run the bleed columns up to their cascodes, and bit 0 to its bus
+    foreach side {-1 1} {
+        suklat_vwire metal2 [expr {$side * 23.46}] [expr {$row1 - 0.05}] 18.6
+    }
+    suklat_via via1 metal1 metal2 -24.2 [expr {$top_row - 0.05}]
+    suklat_vwire metal2 -24.2 [expr {$top_row - 0.05}] [dict get $dac_buses $dac_corner_tail]
+    suklat_via via2 metal2 metal3 -24.2 [dict get $dac_buses $dac_corner_tail]
+
+    # Carry the dump bleed over to the dump line on the right edge
+    dac_stack 24.2 [expr {$top_row - 0.05}] 3
+    suklat_hwire metal3 24.2 27.0 [expr {$top_row - 0.05}]
+    suklat_via via3 metal3 metal4 27.0 [expr {$top_row - 0.05}]
+
+    # Tie every gate strap to a vbn spine on each side
+    foreach side {-1 1} {
+        suklat_rect metal2 [expr {$side * 24.85}] [expr {$row1 + 0.1}] [expr {$side * 25.15}] [expr {$top_row + 0.6}]
+    }
 }
 
-# Draw the tracks of one side, with stubs from below (up 1) or from above (up 0)
-proc suklat_dac_draw_tracks {stubs assigned ybase up} {
-    global suklat_dac_trunk suklat_dac_taps
-    dict for {net entry} $assigned {
-        lassign $entry track low high
-        set ty [expr {$ybase + $track * 0.5}]
-        suklat_dac_rect metal3 [expr {$low - 0.145}] [expr {$ty - 0.12}] [expr {$high + 0.145}] [expr {$ty + 0.12}]
-        if {[dict exists $suklat_dac_trunk $net]} {
-            suklat_dac_via via3 $high $ty
-            dict lappend suklat_dac_taps $net $ty
+# Draw one bit's cascode, with its sources dropped on Metal4 to the tail bus and its drains up
+# to the steer node. Returns the drain contacts, their via height and the drop's x.
+proc dac_bit_cascode {bit x0} {
+    global dac_row_a_top dac_buses
+    set sizes {7 {2.5 0.3 8 2.84} 6 {2.5 0.3 4 2.84} 5 {2.5 0.3 2 3.5} 4 {2.5 0.3 1 1.82}
+        3 {1.25 0.3 1 1.82} 2 {0.62 0.3 1 1.82} 1 {0.32 0.3 1 1.82} 0 {0.3 0.58 1 1.68}}
+    lassign [dict get $sizes $bit] w l nf offset
+    set x [expr {$x0 + $offset}]
+    set y [expr {$dac_row_a_top - $w / 2.0}]
+    dac_mos cbit$bit sg13_lv_nmos $x $y $w $l $nf topc 1 botc 0 conn_gates 1
+
+    # Small devices reach their vias below the diffusion, clear of the vcb strap
+    set ysource [expr {$w >= 1.0 ? $dac_row_a_top - $w + 0.3 : $dac_row_a_top - $w - 0.4}]
+    set ydrain [expr {$w >= 0.6 ? $dac_row_a_top - 0.25 : $dac_row_a_top - $w - 0.4}]
+    set sources {}
+    set drains {}
+    for {set i 0} {$i <= $nf} {incr i} {
+        set cx [dac_contact $x $l $nf $i]
+        set yv [expr {$i % 2 ? $ydrain : $ysource}]
+        if {$yv < $dac_row_a_top - $w} {
+            suklat_rect metal1 [expr {$cx - 0.13}] [expr {$yv - 0.15}] [expr {$cx + 0.13}] [expr {$dac_row_a_top - $w / 2.0}]
         }
-    }
-    foreach stub $stubs {
-        lassign $stub x y net
-        set ty [expr {$ybase + [lindex [dict get $assigned $net] 0] * 0.5}]
-        if {$up} {
-            suklat_dac_rect metal2 [expr {$x - 0.1}] $y [expr {$x + 0.1}] [expr {$ty + 0.145}]
+        if {$i % 2} {
+            suklat_via via1 metal1 metal2 $cx $yv
+            lappend drains $cx
         } else {
-            suklat_dac_rect metal2 [expr {$x - 0.1}] [expr {$ty - 0.145}] [expr {$x + 0.1}] $y
+            dac_stack $cx $yv 3
+            lappend sources $cx
         }
-        suklat_dac_via via2 $x $ty
     }
+
+    # Join the sources on Metal3 and drop to the bus
+    set bus [dict get $dac_buses tail$bit]
+    suklat_hwire metal3 [lindex $sources 0] [lindex $sources end] $ysource
+    set drop [lindex $sources 0]
+    suklat_via via3 metal3 metal4 $drop $ysource
+    suklat_vwire metal4 $drop $ysource $bus
+    suklat_via via3 metal3 metal4 $drop $bus
+    return [list $drains $ydrain $drop]
 }
 
-# Size a channel, with the tracks of the row below under those of the row above
-proc suklat_dac_channel_height {below above} {
-    set lower [lindex [suklat_dac_tracks $below] 0]
-    set upper [lindex [suklat_dac_tracks $above] 0]
-    return [expr {1.5 + ($lower + $upper) * 0.5}]
+# Draw one bit's switch pair and join it to its cascode
+proc dac_bit_switch {bit x0 drains ydrain} {
+    global dac_row_b_bottom dac_steer_y dac_dump_y dac_sum_y
+    set w [dict get {7 2.56 6 1.28 5 0.64 4 0.3 3 0.3 2 0.3 1 0.3 0 0.3} $bit]
+    set x [expr {$x0 + 2.16}]
+    dac_mos sw$bit sg13_lv_nmos $x [expr {$dac_row_b_bottom + $w / 2.0}] $w 0.13 2 topc 1 botc 0
+    set top [expr {$dac_row_b_bottom + $w}]
+    set direct [expr {[llength $drains] == 1 && abs([lindex $drains 0] - $x) < 0.01}]
+
+    # Take the sum, steer and dump contacts down to their tracks
+    foreach i {0 1 2} track [list $dac_sum_y $dac_steer_y $dac_dump_y] {
+        set cx [dac_contact $x 0.13 2 $i]
+        suklat_rect metal1 [expr {$cx - 0.13}] [expr {$dac_row_b_bottom - 0.43}] [expr {$cx + 0.13}] [expr {$dac_row_b_bottom + $w / 2.0}]
+        suklat_via via1 metal1 metal2 $cx [expr {$dac_row_b_bottom - 0.28}]
+        if {$i == 1 && $direct} {
+            suklat_vwire metal2 $cx $ydrain [expr {$dac_row_b_bottom - 0.28}]
+            continue
+        }
+        suklat_vwire metal2 $cx $track [expr {$dac_row_b_bottom - 0.28}]
+        suklat_via via2 metal2 metal3 $cx $track
+    }
+
+    # Gather the drains on a Metal3 steer segment unless one lies straight below
+    if {!$direct} {
+        foreach dx $drains {
+            suklat_vwire metal2 $dx $ydrain $dac_steer_y
+            suklat_via via2 metal2 metal3 $dx $dac_steer_y
+        }
+        set all [concat $drains [list $x]]
+        suklat_hwire metal3 [tcl::mathfunc::min {*}$all] [tcl::mathfunc::max {*}$all] $dac_steer_y
+    }
+
+    # Reach the gates from the driver lines above
+    set yg [expr {$top + 0.5}]
+    suklat_rect metal1 [expr {$x0 + 1.17}] [expr {$top + 0.14}] [expr {$x - 0.125}] [expr {$yg + 0.15}]
+    suklat_rect metal1 [expr {$x + 0.125}] [expr {$top + 0.14}] [expr {$x0 + 3.15}] [expr {$yg + 0.15}]
+    suklat_via via1 metal1 metal2 [expr {$x0 + 1.32}] $yg
+    suklat_via via1 metal1 metal2 [expr {$x0 + 3.0}] $yg
+    return $yg
 }
 
-# Draw a channel from its bottom edge up
-proc suklat_dac_channel {ybottom below above} {
-    lassign [suklat_dac_tracks $below] lower lowermap
-    lassign [suklat_dac_tracks $above] upper uppermap
-    set ylower [expr {$ybottom + 0.6}]
-    set yupper [expr {$ylower + $lower * 0.5 + 0.3}]
-    suklat_dac_draw_tracks $below $lowermap $ylower 1
-    suklat_dac_draw_tracks $above $uppermap $yupper 0
+# Draw one switch driver: an inverter and two cross-coupled NAND gates
+# Gate columns are poly from the nMOS to the pMOS row, with their contacts between the rows.
+# mirror flips the cell about its centre line, so that the side driver's outputs leave on opposite sides.
+proc dac_driver {x0 wn wp ybottom mirror} {
+    global dac_n_top dac_p_bottom dac_vss_rail dac_vdd_rail dac_track_dbdg dac_track_sg dac_track_d
+    set s [expr {$mirror ? -1 : 1}]
+
+    # Shift a mirrored cell 0.3 um left, clear of its right neighbour's inverter
+    dac_driver_frame [expr {$x0 + ($mirror ? 2.0 : 2.3)}] $s
+
+    # Place the devices
+    incr ::dac_count
+    dac_mos invn$::dac_count sg13_lv_nmos [dac_dx 0.405] [expr {$dac_n_top - 0.15}] 0.3 0.13 1 topc 0 botc 0
+    dac_mos nsg$::dac_count sg13_lv_nmos [dac_dx 1.83] [expr {$dac_n_top - $wn / 2.0}] $wn 0.13 2 topc 0 botc 0
+    dac_mos ndg$::dac_count sg13_lv_nmos [dac_dx 3.51] [expr {$dac_n_top - $wn / 2.0}] $wn 0.13 2 topc 0 botc 0
+    dac_mos invp$::dac_count sg13_lv_pmos [dac_dx 0.405] [expr {$dac_p_bottom + 0.3}] 0.6 0.13 1 topc 0 botc 0
+    dac_mos psg$::dac_count sg13_lv_pmos [dac_dx 1.83] [expr {$dac_p_bottom + $wp / 2.0}] $wp 0.13 2 topc 0 botc 0
+    dac_mos pdg$::dac_count sg13_lv_pmos [dac_dx 3.51] [expr {$dac_p_bottom + $wp / 2.0}] $wp 0.13 2 topc 0 botc 0
+
+    # Run the gate columns with their contacts
+    foreach gx {0.405 1.575 2.085 3.255 3.765} ty [list $dac_track_d $dac_track_dbdg $dac_track_dbdg $dac_track_d $dac_track_sg] {
+        set x [dac_dx $gx]
+        suklat_rect poly [expr {$x - 0.065}] $dac_n_top [expr {$x + 0.065}] $dac_p_bottom
+        suklat_rect poly [expr {$x - 0.15}] [expr {$ty - 0.15}] [expr {$x + 0.15}] [expr {$ty + 0.15}]
+        suklat_rect pc [expr {$x - 0.08}] [expr {$ty - 0.08}] [expr {$x + 0.08}] [expr {$ty + 0.08}]
+        suklat_rect metal1 [expr {$x - 0.13}] [expr {$ty - 0.1}] [expr {$x + 0.13}] [expr {$ty + 0.1}]
+    }
+
+    # Draw the d, sg, db and dg tracks
+    suklat_rect metal1 [dac_dx 0.275] [expr {$dac_track_d - 0.1}] [dac_dx 3.385] [expr {$dac_track_d + 0.1}]
+    suklat_rect metal1 [dac_dx 1.17] [expr {$dac_track_sg - 0.1}] [dac_dx 3.895] [expr {$dac_track_sg + 0.1}]
+    suklat_rect metal1 [dac_dx 0.51] [expr {$dac_track_dbdg - 0.1}] [dac_dx 1.705] [expr {$dac_track_dbdg + 0.1}]
+    suklat_rect metal1 [dac_dx 1.955] [expr {$dac_track_dbdg - 0.1}] [dac_dx 3.66] [expr {$dac_track_dbdg + 0.1}]
+
+    # Tie the sources to the rails
+    foreach gx {0.15 2.34 4.02} {
+        set x [dac_dx $gx]
+        suklat_rect metal1 [expr {$x - 0.13}] [expr {$dac_vss_rail - 0.15}] [expr {$x + 0.13}] [expr {$dac_n_top - 0.1}]
+    }
+    foreach gx {0.15 1.32 2.34 3.0 4.02} {
+        set x [dac_dx $gx]
+        suklat_rect metal1 [expr {$x - 0.13}] [expr {$dac_p_bottom + 0.1}] [expr {$x + 0.13}] [expr {$dac_vdd_rail + 0.15}]
+    }
+
+    # Join db straight across, and sg and dg from each row to their tracks
+    set yn [expr {$dac_n_top - 0.15}]
+    set yp [expr {$dac_p_bottom + 0.3}]
+    suklat_via via1 metal1 metal2 [dac_dx 0.66] $yn
+    suklat_via via1 metal1 metal2 [dac_dx 0.66] $yp
+    suklat_vwire metal2 [dac_dx 0.66] $yn $yp
+    suklat_via via1 metal1 metal2 [dac_dx 0.66] $dac_track_dbdg
+    suklat_via via1 metal1 metal2 [dac_dx 1.32] $yn
+    suklat_vwire metal2 [dac_dx 1.32] $ybottom $dac_track_sg
+    suklat_via via1 metal1 metal2 [dac_dx 1.32] $dac_track_sg
+    suklat_via via1 metal1 metal2 [dac_dx 1.83] $yp
+    suklat_vwire metal2 [dac_dx 1.83] $dac_track_sg $yp
+    suklat_via via1 metal1 metal2 [dac_dx 1.83] $dac_track_sg
+    suklat_via via1 metal1 metal2 [dac_dx 3.0] $yn
+    suklat_vwire metal2 [dac_dx 3.0] $ybottom $dac_track_dbdg
+    suklat_via via1 metal1 metal2 [dac_dx 3.0] $dac_track_dbdg
+    suklat_via via1 metal1 metal2 [dac_dx 3.51] $yp
+    suklat_vwire metal2 [dac_dx 3.51] $dac_track_dbdg $yp
+    suklat_via via1 metal1 metal2 [dac_dx 3.51] $dac_track_dbdg
+
+    # Bring the input down from the top
+    suklat_via via1 metal1 metal2 [dac_dx 2.6] $dac_track_d
+    suklat_vwire metal2 [dac_dx 2.6] $dac_track_d [expr {$dac_vdd_rail + 0.7}]
+    return [dac_dx 2.6]
 }
 
-# Look up a unit in the two mixed columns
-# The right column mirrors the left one through the array centre, so bits 1 to 3 and the reference
-# share its centroid. Bit 0 and the dump bleed take the two slots next to the centre.
-proc suklat_dac_array_mixed {column row} {
-    set left {0 pgate 1 tail3 3 tail2 5 tail3 6 srcp 7 tail1 8 tail0 10 tail3 12 tail2 14 tail3}
-    set right {15 pgate 14 tail3 12 tail2 10 tail3 9 srcn 8 tail1 7 dump 5 tail3 3 tail2 1 tail3}
-    set table [expr {$column < 9 ? $left : $right}]
-    if {[dict exists $table $row]} {
-        return [dict get $table $row]
-    }
-    return ""
+# Map a driver's own x to the block, flipped when mirrored
+proc dac_driver_frame {c s} {
+    global dac_dx_centre dac_dx_sign
+    set dac_dx_centre $c
+    set dac_dx_sign $s
 }
 
-# Draw the unit array and return its stubs, down to the channel below and up to the one above
-# Bits 4 to 7 fill whole columns placed symmetrically about the centre column, inside a ring of dummies.
-proc suklat_dac_draw_array {x0 y0} {
-    global suklat_dac_taps suklat_dac_trunk
-    set columns {dummy tail7 tail6 tail7 tail5 tail7 tail6 tail7 mixed tail4 mixed tail7 tail6 tail7 tail5 tail7 tail6 tail7 dummy}
-    set rows 18
-    set down {}
-    set up {}
-    set xstep 2.0
-    set ystep 1.4
-    set top [expr {$y0 + ($rows - 1) * $ystep}]
-    for {set c 0} {$c < [llength $columns]} {incr c} {
-        set kind [lindex $columns $c]
-        set cx [expr {$x0 + $c * $xstep}]
-        for {set r 0} {$r < $rows} {incr r} {
-            set ry [expr {$y0 + $r * $ystep}]
-            set net ""
-            if {$kind ne "dummy" && $r > 0 && $r < $rows - 1} {
-                set net [expr {$kind eq "mixed" ? [suklat_dac_array_mixed $c [expr {$r - 1}]] : $kind}]
-            }
-            if {$net eq ""} {
-                # Tie the dummy's drain, gate and source to vss
-                suklat_dac_gencell dummy_${c}_$r n 0.3 1 1 $cx $ry 0
-                suklat_dac_rect metal1 [expr {$cx + 0.02}] [expr {$ry + 0.44}] [expr {$cx + 0.28}] [expr {$ry + 0.96}]
-                suklat_dac_rect metal1 [expr {$cx + 0.02}] [expr {$ry + 0.76}] [expr {$cx + 1.68}] [expr {$ry + 0.96}]
-                suklat_dac_rect metal1 [expr {$cx + 1.38}] [expr {$ry + 0.07}] [expr {$cx + 1.68}] [expr {$ry + 0.96}]
-                suklat_dac_rect metal1 [expr {$cx + 0.36}] [expr {$ry + 0.07}] [expr {$cx + 1.68}] [expr {$ry + 0.23}]
-                suklat_dac_via via1 [expr {$cx + 1.53}] [expr {$ry + 0.52}]
-                continue
-            }
-            suklat_dac_gencell unit_${c}_$r n 0.3 1 1 $cx $ry 100
-            suklat_dac_rect metal1 [expr {$cx}] [expr {$ry + 0.415}] [expr {$cx + 0.3}] [expr {$ry + 0.76}]
-            suklat_dac_rect metal1 [expr {$cx + 1.38}] [expr {$ry + 0.415}] [expr {$cx + 1.68}] [expr {$ry + 0.76}]
-            suklat_dac_via via1 [expr {$cx + 0.84}] [expr {$ry + 0.15}]
-            if {$kind eq "mixed"} {
-                # Run the drain on its own Metal3 track to the trunk
-                set ty [expr {$ry + ($c < 9 ? 0.15 : 0.8)}]
-                set dx [expr {$cx + 0.15}]
-                suklat_dac_rect metal2 [expr {$dx - 0.13}] [expr {min($ty - 0.145, $ry + 0.375)}] [expr {$dx + 0.13}] [expr {max($ty + 0.145, $ry + 0.6)}]
-                suklat_dac_via via2 $dx $ty
-                set tx [dict get $suklat_dac_trunk $net]
-                suklat_dac_rect metal3 [expr {$dx - 0.145}] [expr {$ty - 0.12}] [expr {$tx + 0.145}] [expr {$ty + 0.12}]
-                suklat_dac_via via3 $tx $ty
-                dict lappend suklat_dac_taps $net $ty
-            }
-        }
-
-        # Add the column lines, the source on every column and the gate and drain on active ones
-        lappend down [list [expr {$cx + 1.53}] [expr {$top + 0.6}] vss]
-        if {$kind ne "dummy"} {
-            lappend down [list [expr {$cx + 0.84}] [expr {$top - $ystep + 0.3}] vbn]
-        }
-        if {$kind ne "dummy" && $kind ne "mixed"} {
-            lappend up [list [expr {$cx + 0.15}] [expr {$y0 + $ystep + 0.4}] $kind]
-        }
-    }
-
-    # Tie the substrate on both sides
-    foreach tx [list [expr {$x0 - 1.2}] [expr {$x0 + [llength $columns] * $xstep + 0.1}]] {
-        suklat_dac_tie n $tx $y0 [expr {$top + 1.0}]
-        suklat_dac_via via1 [expr {$tx + 0.25}] [expr {$y0 + 0.25}]
-        lappend down [list [expr {$tx + 0.25}] [expr {$y0 + 0.3}] vss]
-    }
-    return [list $down $up]
+proc dac_dx {x} {
+    global dac_dx_centre dac_dx_sign
+    return [expr {$dac_dx_centre + $dac_dx_sign * ($x - 2.3)}]
 }
 
-# List the rows above the array, bottom first
-proc suklat_dac_rows {} {
-    # Pair each bit's sum and dump switches
-    set switches {tap}
-    foreach bit {7 6 5 4 3 2 1 0} w {1.28 1.28 1.28 1.28 0.64 0.32 0.3 0.3} nf {8 4 2 1 1 1 1 1} {
-        lappend switches [list sum$bit $w 0.13 $nf tail$bit sum sg$bit]
-        lappend switches [list dump$bit $w 0.13 $nf tail$bit dump dg$bit]
-        if {$bit == 4} {
-            lappend switches tap
+# Draw one flank: bleed cascode, port switch and output cascode, mirrored for side = 1
+proc dac_flank {side} {
+    global dac_row_a_top dac_row_b_bottom dac_sum_y dac_edge_vcn
+    set p [expr {$side < 0 ? "p" : "n"}]
+    set s $side
+    set ydrain [expr {$dac_row_a_top - 0.25}]
+    set yb $dac_row_b_bottom
+
+    # Place the bleed cascode, its source on the bleed column and its drain to the cascode source
+    dac_mos cbleed$p sg13_lv_nmos [expr {$s * 23.12}] [expr {$dac_row_a_top - 0.64}] 1.28 0.3 1 topc 1 botc 0
+    suklat_via via1 metal1 metal2 [expr {$s * 23.46}] [expr {$dac_row_a_top - 1.0}]
+    suklat_via via1 metal1 metal2 [expr {$s * 22.78}] $ydrain
+
+    # Place the port switch, sum in the middle and the cascode source on both sides
+    dac_mos port$p sg13_lv_nmos [expr {$s * 22.27}] [expr {$yb + 1.0}] 2 0.13 2 topc 1 botc 0 conn_gates 1
+    foreach x {22.78 21.76} {
+        suklat_rect metal1 [expr {$s * $x - 0.13}] [expr {$yb - 0.35}] [expr {$s * $x + 0.13}] [expr {$yb + 0.6}]
+    }
+    suklat_rect metal1 [expr {$s * 22.91}] [expr {$yb - 0.35}] [expr {$s * 21.63}] [expr {$yb - 0.15}]
+    suklat_via via1 metal1 metal2 [expr {$s * 22.78}] [expr {$yb + 1.0}]
+    suklat_via via1 metal1 metal2 [expr {$s * 22.27}] [expr {$yb + 0.3}]
+    suklat_vwire metal2 [expr {$s * 22.27}] $dac_sum_y [expr {$yb + 0.3}]
+    suklat_via via2 metal2 metal3 [expr {$s * 22.27}] $dac_sum_y
+
+    # Lift the port gate to its Metal4 line
+    suklat_rect metal1 [expr {$s * 22.27 - 0.13}] [expr {$yb + 2.14}] [expr {$s * 22.27 + 0.13}] 24.7
+    dac_stack [expr {$s * 22.27}] 24.55 4
+
+    # Place the output cascode, with the output alone on the middle contact
+    dac_mos casc$p sg13_lv_nmos [expr {$s * 22.5}] 27.9 4 0.3 2 topc 1 botc 0 conn_gates 1
+    foreach x {23.18 21.82} {
+        suklat_via via1 metal1 metal2 [expr {$s * $x}] 26.2
+    }
+    suklat_hwire metal2 [expr {$s * 23.18}] [expr {$s * 21.82}] 26.2
+    suklat_vwire metal2 [expr {$s * 22.78}] $ydrain 26.2
+
+    # Carry the cascode gate over to the vcn line
+    suklat_rect metal1 [expr {$s * 24.15}] 30.04 [expr {$s * 23.18}] 30.2
+    dac_stack [expr {$s * 24.0}] 30.12 4
+    suklat_hwire metal4 [expr {$s * 24.0}] [expr {$s * $dac_edge_vcn}] 30.12
+    suklat_via via3 metal3 metal4 [expr {$s * $dac_edge_vcn}] 30.12
+    suklat_rect metal3 [expr {$s * $dac_edge_vcn - 0.15}] 29.87 [expr {$s * $dac_edge_vcn + 0.15}] 30.37
+}
+
+# Draw the bias: pMOS mirror strip, both stacks, both decaps and the dump cascode
+proc dac_bias {} {
+    global dac_pmos_y dac_bias_vdd dac_vcn_bus dac_vcb_bus dac_edge_vcn dac_edge_vcb dac_edge_vdd dac_edge_dump
+
+    # Draw one pMOS strip: drains vcn vcn vcn pgate vcb vcn vcn vcn between vdd sources, every gate on pgate
+    dac_mos pmirror sg13_lv_pmos 0 $dac_pmos_y 0.5 2 16 topc 1 botc 0
+    suklat_rect metal1 -19.0 [expr {$dac_pmos_y + 0.39}] 19.0 [expr {$dac_pmos_y + 0.55}]
+    suklat_via via1 metal1 metal2 3.45 [expr {$dac_pmos_y + 0.47}]
+    suklat_rect nwell -19.6 -3.75 19.6 -1.3
+    dac_ntap -19.2 [expr {$dac_bias_vdd - 0.15}] 19.2 [expr {$dac_bias_vdd + 0.15}]
+    set drains {1 vcn 3 vcn 5 vcn 7 pgate 9 vcb 11 vcn 13 vcn 15 vcn}
+    for {set i 0} {$i <= 16} {incr i} {
+        set x [dac_contact 0 2 16 $i]
+        if {$i % 2 == 0} {
+            suklat_rect metal1 [expr {$x - 0.13}] $dac_bias_vdd [expr {$x + 0.13}] [expr {$dac_pmos_y + 0.1}]
+            continue
         }
-    }
-    lappend switches tap
-
-    # Give each output its own row, so that outp and outn never run side by side or cross
-    set positive {tap {portp 2.0 0.13 8 sum srcp pp} {cascp 2.5 0.3 8 srcp outp vcn} tap}
-    set negative {tap {portn 2.0 0.13 8 sum srcn pn} {cascn 2.5 0.3 8 srcn outn vcn} tap}
-
-    # Chain the cascode bias stack beside the dump cascode and the vcn decap
-    set bias {tap}
-    set previous vcn
-    foreach stage {1 2 3 4 5 6 7} {
-        set next [expr {$stage < 7 ? "vcs$stage" : "vss"}]
-        lappend bias [list stack$stage 0.35 0.13 1 $previous $next vcn]
-        set previous $next
-    }
-    lappend bias {cascd 2.5 0.3 8 dump vdd vcn} {decap 10 5 1 vss vss vcn} tap
-
-    # Group each bit's inverter and cross-coupled NAND gates
-    set nmos_rows {}
-    set pmos_rows {}
-    foreach group {{7 6 5} {4 3 2} {1 0 side}} {
-        set nrow {tap}
-        set prow {tap}
-        foreach bit $group {
-            if {$bit eq "side"} {
-                lappend nrow {sinvn 0.3 0.13 1 sideb vss side} {pnna 1 0.13 1 pn pnm sideb} {pnnb 1 0.13 1 pnm vss pp} \
-                    {ppna 1 0.13 1 pp ppm side} {ppnb 1 0.13 1 ppm vss pn} tap
-                lappend prow {sinvp 0.6 0.13 1 sideb vdd side} {pnpa 1 0.13 1 pn vdd sideb} {pnpb 1 0.13 1 pn vdd pp} \
-                    {pppa 1 0.13 1 pp vdd side} {pppb 1 0.13 1 pp vdd pn} tap
-                continue
-            }
-            set w [expr {$bit >= 6 ? 1 : 0.6}]
-            lappend nrow [list invn$bit 0.3 0.13 1 db$bit vss d$bit] [list sgna$bit $w 0.13 1 sg$bit sgm$bit db$bit] \
-                [list sgnb$bit $w 0.13 1 sgm$bit vss dg$bit] [list dgna$bit $w 0.13 1 dg$bit dgm$bit d$bit] \
-                [list dgnb$bit $w 0.13 1 dgm$bit vss sg$bit] tap
-            lappend prow [list invp$bit 0.6 0.13 1 db$bit vdd d$bit] [list sgpa$bit $w 0.13 1 sg$bit vdd db$bit] \
-                [list sgpb$bit $w 0.13 1 sg$bit vdd dg$bit] [list dgpa$bit $w 0.13 1 dg$bit vdd d$bit] \
-                [list dgpb$bit $w 0.13 1 dg$bit vdd sg$bit] tap
+        set net [dict get $drains $i]
+        if {$net eq "pgate"} {
+            suklat_rect metal1 [expr {$x - 0.13}] [expr {$dac_pmos_y - 0.1}] [expr {$x + 0.13}] [expr {$dac_pmos_y + 0.5}]
+            continue
         }
-        lappend nmos_rows $nrow
-        lappend pmos_rows $prow
+        set bus [expr {$net eq "vcn" ? $dac_vcn_bus : $dac_vcb_bus}]
+        suklat_via via1 metal1 metal2 $x $dac_pmos_y
+        suklat_vwire metal2 $x $dac_pmos_y $bus
+        suklat_via via2 metal2 metal3 $x $bus
     }
-    lappend prow {bdiode 0.5 2 2 vdd pgate pgate} {bmirror 0.5 2 2 vdd vcn pgate} tap
-    lset pmos_rows end $prow
 
-    set rows [list [list n $switches] [list n $positive] [list n $negative] [list n $bias]]
-    foreach row $nmos_rows {
-        lappend rows [list n $row]
+    # Run the vdd rail from the left edge to the dump cascode
+    suklat_rect metal1 $dac_edge_vdd [expr {$dac_bias_vdd - 0.15}] 19.6 [expr {$dac_bias_vdd + 0.15}]
+    dac_stack $dac_edge_vdd $dac_bias_vdd 4
+
+    # Place the decaps, two 5u fingers each with sources and drains on vss
+    foreach name {decapb decap} x {-6.5 6.5} bus [list $dac_vcb_bus $dac_vcn_bus] {
+        dac_mos $name sg13_lv_nmos $x -7.6 5 5 2 topc 1 botc 0 conn_gates 1
+        foreach i {0 1 2} {
+            set cx [dac_contact $x 5 2 $i]
+            suklat_rect metal1 [expr {$cx - 0.13}] -10.8 [expr {$cx + 0.13}] -5.3
+        }
+        suklat_rect metal1 [expr {$x - 0.13}] -4.96 [expr {$x + 0.13}] -4.55
+        suklat_via via1 metal1 metal2 $x -4.7
+        suklat_vwire metal2 $x -4.75 $bus
+        suklat_via via2 metal2 metal3 $x $bus
     }
-    foreach row $pmos_rows {
-        lappend rows [list p $row]
+
+    # Place the stacks, seven short nMOS in series with the drain end and every gate on the bias
+    foreach name {hstack stack} x {-14.5 14.5} w {0.3 0.35} bus [list $dac_vcb_bus $dac_vcn_bus] {
+        dac_mos $name sg13_lv_nmos $x -6.0 $w 0.13 7 topc 1 botc 0 conn_gates 1
+        for {set i 1} {$i < 7} {incr i} {
+            set cx [dac_contact $x 0.13 7 $i]
+            suklat_rect metal1 [expr {$cx - 0.13}] -6.4 [expr {$cx + 0.13}] -5.92
+        }
+        set top [dac_contact $x 0.13 7 0]
+        set bottom [dac_contact $x 0.13 7 7]
+        suklat_rect metal1 [expr {$top - 0.13}] -6.0 [expr {$top + 0.13}] [expr {-6.0 + $w / 2.0 + 0.45}]
+        suklat_rect metal1 [expr {$bottom - 0.13}] -10.8 [expr {$bottom + 0.13}] -6.0
+        set yv [expr {-6.0 + $w / 2.0 + 0.42}]
+        suklat_rect metal1 [expr {$x - 0.13}] [expr {$yv - 0.2}] [expr {$x + 0.13}] $yv
+        suklat_via via1 metal1 metal2 $x $yv
+        suklat_vwire metal2 $x $yv $bus
+        suklat_via via2 metal2 metal3 $x $bus
     }
-    return $rows
+
+    # Place the dump cascode, drain to vdd and sources to the dump line
+    dac_mos cascd sg13_lv_nmos 19.0 -7.5 4 0.3 2 topc 1 botc 0 conn_gates 1
+    suklat_via via1 metal1 metal2 19.0 -6.0
+    suklat_vwire metal2 19.0 -6.0 $dac_bias_vdd
+    suklat_via via1 metal1 metal2 19.0 $dac_bias_vdd
+    foreach x {18.32 19.68} {
+        dac_stack $x -8.8 3
+    }
+    suklat_hwire metal3 18.32 $dac_edge_dump -8.8
+    suklat_via via3 metal3 metal4 $dac_edge_dump -8.8
+    suklat_rect metal1 19.68 -5.36 20.35 -5.2
+    dac_stack 20.2 -5.28 3
+    suklat_vwire metal3 20.2 -5.28 $dac_vcn_bus
+
+    # Carry the bias buses out to the edges
+    suklat_hwire metal3 [expr {-$dac_edge_vcn}] $dac_edge_vcn $dac_vcn_bus
+    suklat_hwire metal3 $dac_edge_vcb 2.38 $dac_vcb_bus
+    foreach x [list [expr {-$dac_edge_vcn}] $dac_edge_vcn] {
+        suklat_via via3 metal3 metal4 $x $dac_vcn_bus
+    }
+    suklat_via via3 metal3 metal4 $dac_edge_vcb $dac_vcb_bus
+
+    # Tie the substrate along the bottom under the vss bar
+    dac_ptap -25.95 -11.1 25.95 -10.6
 }
 
 proc draw_suklat_dac {} {
-    global suklat_dac_trunk suklat_dac_taps
-    load suklat_dac_parts
-    box 0 0 0 0
+    global dac_buses dac_tracks dac_columns dac_slices dac_slice_pitch dac_row_a_top dac_sum_y dac_dump_y
+    global dac_vss_rail dac_vdd_rail dac_edge_vcn dac_edge_vcb dac_edge_vdd dac_edge_dump dac_vcn_bus
+    global dac_vcb_bus dac_bias_vdd dac_row_pitch dac_p_bottom dac_corner_tail
+    set ::dac_count 0
+    suklat_begin suklat_dac_drawing
+    dac_array
 
-    set plans {}
-    set width 40.0
-    foreach row [suklat_dac_rows] {
-        set plan [suklat_dac_plan_row {*}$row]
-        lappend plans $plan
-        set width [expr {max($width, [dict get $plan width])}]
-    }
-
-    # Place the Metal4 trunks right of the rows
-    # The outputs take the nearest trunks to keep their tracks short.
-    set ports {vdd vss vbn side d7 d6 d5 d4 d3 d2 d1 d0 outp outn}
-    set nets {outp outn srcp srcn sum dump vcn tail7 tail6 tail5 tail4 tail3 tail2 tail1 tail0 pgate vbn vss vdd}
-    foreach bit {7 6 5 4 3 2 1 0} {
-        lappend nets sg$bit dg$bit db$bit d$bit
-    }
-    lappend nets side sideb pn pp
-    set suklat_dac_trunk {}
-    set suklat_dac_taps {}
-    set x [expr {$width + 1.5}]
-    foreach net $nets {
-        dict set suklat_dac_trunk $net $x
-        set x [expr {$x + 0.7}]
-    }
-
-    # Draw the array with its own channel below
-    lassign [suklat_dac_draw_array 1.5 0.0] down below
-    set height [suklat_dac_channel_height {} $down]
-    suklat_dac_channel [expr {-0.3 - $height}] {} $down
-    set y [expr {17 * 1.4 + 1.0}]
-
-    # Stack the rows, each above its channel
-    foreach plan $plans {
-        set height [suklat_dac_channel_height $below [dict get $plan down]]
-        set base [expr {$y + $height + 0.3}]
-        lassign [suklat_dac_draw_row $plan $base] up above
-        suklat_dac_channel $y $below $above
-        set below $up
-        set y [expr {$base + [dict get $plan height]}]
-    }
-    suklat_dac_channel $y $below {}
-
-    # Draw the trunks and label the ports in .subckt order
-    foreach net $nets {
-        set x [dict get $suklat_dac_trunk $net]
-        set levels [lsort -real [dict get $suklat_dac_taps $net]]
-        set y1 [expr {[lindex $levels 0] - 0.3}]
-        set y2 [expr {max([lindex $levels end] + 0.3, $y1 + 0.8)}]
-        suklat_dac_rect metal4 [expr {$x - 0.15}] $y1 [expr {$x + 0.15}] $y2
-        set index [lsearch -exact $ports $net]
-        if {$index >= 0} {
-            box [suklat_dac_um $x] [suklat_dac_um $y1] [suklat_dac_um $x] [suklat_dac_um $y1]
-            label $net c metal4
-            port make [expr {$index + 1}]
+    # Collect each bus's reach from the array below
+    set reach {}
+    for {set j 0} {$j < 16} {incr j} {
+        set net [lindex $dac_columns $j]
+        if {$net ne "mixed"} {
+            dict lappend reach $net [dac_contact 0 1 34 [expr {2 * $j + 2}]]
         }
     }
+    foreach {net x} $dac_tracks {
+        dict lappend reach $net $x
+    }
+    dict lappend reach $dac_corner_tail -24.2
 
-    # Flatten the generator cells
-    select top cell
-    expand
-    flatten suklat_dac
-    load suklat_dac
+    # Draw each slice: bit cascode, switch pair and driver
+    set inputs {}
+    for {set k 0} {$k < 9} {incr k} {
+        set bit [lindex $dac_slices $k]
+        set x0 [expr {-20.7 + $k * $dac_slice_pitch}]
+        if {$bit eq "side"} {
+            dict set inputs side [dac_driver $x0 1 1 24.55 1]
+            continue
+        }
+        lassign [dac_bit_cascode $bit $x0] drains ydrain drop
+        dict lappend reach tail$bit $drop
+        set yg [dac_bit_switch $bit $x0 $drains $ydrain]
+        set width [expr {$bit >= 6 ? 1 : 0.6}]
+        dict set inputs d$bit [dac_driver $x0 $width $width $yg 0]
+    }
+
+    # Draw the tail buses
+    foreach {net y} $dac_buses {
+        set xs [dict get $reach $net]
+        suklat_hwire metal3 [tcl::mathfunc::min {*}$xs] [tcl::mathfunc::max {*}$xs] $y
+        dac_label $net metal3 [lindex $xs 0] $y
+    }
+
+    # Run the port gates on Metal4 from the side driver out to both flanks
+    foreach x {-1.0 0.68} edge {-22.27 22.27} {
+        dac_stack $x 24.55 4
+        suklat_hwire metal4 $x $edge 24.55
+    }
+
+    # Draw the sum and dump tracks, and the bit cascodes' gate strap
+    suklat_hwire metal3 -22.27 22.27 $dac_sum_y
+    suklat_hwire metal3 -18.03 $dac_edge_dump $dac_dump_y
+    suklat_via via3 metal3 metal4 $dac_edge_dump $dac_dump_y
+    suklat_rect metal1 [expr {$dac_edge_vcb - 0.15}] [expr {$dac_row_a_top + 0.14}] 23.45 [expr {$dac_row_a_top + 0.30}]
+    dac_stack $dac_edge_vcb [expr {$dac_row_a_top + 0.22}] 4
+
+    # Draw the driver rails with their ties, and the pMOS well
+    suklat_rect metal1 -25.95 [expr {$dac_vss_rail - 0.15}] 25.95 [expr {$dac_vss_rail + 0.15}]
+    dac_ptap -20.9 [expr {$dac_vss_rail - 0.15}] 20.9 [expr {$dac_vss_rail + 0.15}]
+    suklat_rect metal1 $dac_edge_vdd [expr {$dac_vdd_rail - 0.15}] [expr {-$dac_edge_vdd}] [expr {$dac_vdd_rail + 0.15}]
+    dac_ntap -20.7 [expr {$dac_vdd_rail - 0.15}] 20.7 [expr {$dac_vdd_rail + 0.15}]
+    dac_stack $dac_edge_vdd $dac_vdd_rail 4
+    suklat_rect nwell -21.05 [expr {$dac_p_bottom - 0.31}] 21.05 [expr {$dac_vdd_rail + 0.45}]
+
+    # Draw the flanks and the bias
+    dac_flank -1
+    dac_flank 1
+    dac_bias
+
+    # Run the edge lines on Metal4
+    foreach x [list [expr {-$dac_edge_vcn}] $dac_edge_vcn] {
+        suklat_vwire metal4 $x $dac_vcn_bus 30.12
+    }
+    suklat_vwire metal4 $dac_edge_vcb $dac_vcb_bus [expr {$dac_row_a_top + 0.22}]
+    suklat_vwire metal4 $dac_edge_vdd $dac_bias_vdd $dac_vdd_rail
+    suklat_vwire metal4 $dac_edge_dump -8.8 $dac_dump_y
+
+    # Lay vss spines over substrate ties; the left one stops under the vcb strap
+    dac_ptap -25.95 -0.75 -25.45 [expr {9 * $dac_row_pitch + 0.6}]
+    dac_ptap 25.45 -11.1 25.95 [expr {$dac_vss_rail + 0.15}]
+
+    # Name the inner nets
+    dac_label sum metal3 0 $dac_sum_y
+    dac_label dump metal3 0 $dac_dump_y
+    dac_label vcn metal3 0 $dac_vcn_bus
+    dac_label vcb metal1 -25.0 [expr {$dac_row_a_top + 0.22}]
+    dac_label pgate metal1 0 -1.73
+    dac_label srcp metal2 -22.78 24.8
+    dac_label srcn metal2 22.78 24.8
+    dac_label bleedp metal2 -23.46 16.5
+    dac_label bleedn metal2 23.46 16.5
+
+    # Label the ports in subcircuit order
+    set ports [list vdd metal1 0 $dac_vdd_rail vss metal1 0 -10.85 vbn metal2 -25.0 6.0 \
+        side metal2 [dict get $inputs side] [expr {$dac_vdd_rail + 0.7}]]
+    foreach bit {7 6 5 4 3 2 1 0} {
+        lappend ports d$bit metal2 [dict get $inputs d$bit] [expr {$dac_vdd_rail + 0.7}]
+    }
+    lappend ports outp metal1 -22.5 27.9 outn metal1 22.5 27.9
+    suklat_finish suklat_dac $ports
 }
 
 # Draw the block and write its GDS
 draw_suklat_dac
-file mkdir build/layout
-gds write build/layout/suklat_dac.gds
 quit -noprompt

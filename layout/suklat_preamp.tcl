@@ -1,18 +1,6 @@
 # Suklat preamplifier layout
 source layout/suklat_primitives.tcl
 
-# Paint a horizontal wire 0.3 um wide between two via centres
-proc suklat_preamp_hwire {layer x1 x2 y} {
-    suklat_rect $layer [expr {min($x1, $x2) - 0.15}] [expr {$y - 0.15}] \
-        [expr {max($x1, $x2) + 0.15}] [expr {$y + 0.15}]
-}
-
-# Paint a vertical wire 0.3 um wide between two via centres
-proc suklat_preamp_vwire {layer x y1 y2} {
-    suklat_rect $layer [expr {$x - 0.15}] [expr {min($y1, $y2) - 0.15}] \
-        [expr {$x + 0.15}] [expr {max($y1, $y2) + 0.15}]
-}
-
 # Stack vias from one metal level up to another
 # The levels between get 0.4 um pads, because a 0.3 um pad on its own is under the 0.144 um2
 # minimum area of Metal2 to Metal4.
@@ -102,9 +90,9 @@ proc draw_suklat_preamp {} {
     # Bus tail and vss above the middle of the row, ts below
     set y_tail_bus [expr {$y_tail + 1.0}]
     set y_ts_bus [expr {$y_tail - 1.0}]
-    suklat_preamp_hwire m2 -2.34 2.34 $y_tail_bus
-    suklat_preamp_hwire m2 3.63 $x_rail $y_tail_bus
-    suklat_preamp_hwire m2 -3.12 5.16 $y_ts_bus
+    suklat_hwire m2 -2.34 2.34 $y_tail_bus
+    suklat_hwire m2 3.63 $x_rail $y_tail_bus
+    suklat_hwire m2 -3.12 5.16 $y_ts_bus
     for {set k 0} {$k <= 8} {incr k} {
         suklat_via via1 m1 m2 [expr {-3.12 + 0.78 * $k}] [expr {$k % 2 ? $y_tail_bus : $y_ts_bus}]
     }
@@ -114,7 +102,7 @@ proc draw_suklat_preamp {} {
     foreach x {4.14 5.16} {
         suklat_via via1 m1 m2 $x $y_ts_bus
     }
-    suklat_preamp_vwire m2 4.23 $y_degen $y_ts_bus
+    suklat_vwire m2 4.23 $y_degen $y_ts_bus
 
     # Place the short and slow inverters left of the tail, pMOS over nMOS
     suklat_device short_inv_n sg13_lv_nmos -5.0 3.0 w 1 l 0.13 nf 1 conn_gates 1 topc 1 botc 0
@@ -136,7 +124,7 @@ proc draw_suklat_preamp {} {
     # Take short_b up to the pMOS switch gates
     suklat_via via1 m1 m2 -4.745 3.0
     suklat_via via1 m1 m2 -4.745 5.6
-    suklat_preamp_vwire m2 -4.745 3.0 7.1
+    suklat_vwire m2 -4.745 3.0 7.1
     suklat_rect m1 -4.895 6.95 -4.595 [expr {$y_short - 2.29}]
     suklat_via via1 m1 m2 -4.745 7.1
 
@@ -144,9 +132,9 @@ proc draw_suklat_preamp {} {
     set y_feed [expr {$y_tail - 2.56}]
     suklat_via via1 m1 m2 -6.245 3.0
     suklat_via via1 m1 m2 -6.245 5.3
-    suklat_preamp_vwire m2 -6.245 3.0 5.3
-    suklat_preamp_vwire m2 -6.245 $y_feed 3.0
-    suklat_preamp_hwire m2 -6.245 3.4 $y_feed
+    suklat_vwire m2 -6.245 3.0 5.3
+    suklat_vwire m2 -6.245 $y_feed 3.0
+    suklat_hwire m2 -6.245 3.4 $y_feed
     suklat_via via1 m1 m2 3.4 $y_feed
 
     # Place the input short switches: a pMOS group each side of a well tie, an nMOS at each end
@@ -173,19 +161,19 @@ proc draw_suklat_preamp {} {
     }
     suklat_via_pair via1 m1 m2 -6.705 $y_upper
     suklat_via_pair via1 m1 m2 -6.195 $y_lower
-    suklat_preamp_hwire m2 -6.45 6.45 $y_vdd_short
+    suklat_hwire m2 -6.45 6.45 $y_vdd_short
     suklat_via via1 m1 m2 0 $y_vdd_short
 
     # Run vdd up both sides from the inverters' tie
     suklat_preamp_stack -6.45 6.76 1 3
-    suklat_preamp_vwire m3 -6.45 6.76 $y_vdd_short
+    suklat_vwire m3 -6.45 6.76 $y_vdd_short
     suklat_pair m3 -6.6 $y_vdd_short -6.3 [expr {[lindex $y_res 0] + 0.15}]
     suklat_via_pair via2 m2 m3 -6.45 $y_vdd_short
 
     # Take short on Metal4 from the inverter input to the nMOS switch gates
     suklat_rect m1 -5.8 3.82 -5.0 3.98
     suklat_preamp_stack -5.65 3.9 1 4
-    suklat_preamp_vwire m4 -5.65 3.9 [expr {$y_short + 2.37}]
+    suklat_vwire m4 -5.65 3.9 [expr {$y_short + 2.37}]
     suklat_preamp_stack -5.65 [expr {$y_short + 2.37}] 1 4
 
     # Place the input pair: ABBA BAAB units of two columns between end dummies
@@ -212,7 +200,7 @@ proc draw_suklat_preamp {} {
         suklat_rect m1 [expr {$x - 0.15}] [expr {$y_gate_via - 0.15}] [expr {$x + 0.15}] [expr {$y_gate + 0.08}]
         suklat_via via1 m1 m2 $x $y_gate_via
         set y_g [expr {$upper ? $y_g1 : $y_g2}]
-        suklat_preamp_vwire m2 $x $y_gate_via $y_g
+        suklat_vwire m2 $x $y_gate_via $y_g
         suklat_via via2 m2 m3 $x $y_g
         suklat_via via1 m1 m2 $x [expr {$upper ? $y_t1 : $y_t2}]
     }
@@ -225,7 +213,7 @@ proc draw_suklat_preamp {} {
     foreach k {0 1 3 5 7 9 11 13 15 17 18} {
         suklat_via via1 m1 m2 [expr {0.68 * ($k - 9)}] $y_tail_track
     }
-    suklat_preamp_hwire m2 -6.12 6.12 $y_tail_track
+    suklat_hwire m2 -6.12 6.12 $y_tail_track
 
     # Run the gate tracks, crossing inp on Metal3 and inn on Metal4 at the axis
     suklat_rect m3 -4.91 [expr {$y_g1 - 0.15}] 0.15 [expr {$y_g1 + 0.15}]
@@ -259,14 +247,14 @@ proc draw_suklat_preamp {} {
     # Take the tail down to the tail device on Metal4
     foreach x {-1.36 1.36} {
         suklat_preamp_stack $x $y_tail_track 2 4
-        suklat_preamp_vwire m4 $x $y_tail_bus $y_tail_track
+        suklat_vwire m4 $x $y_tail_bus $y_tail_track
         suklat_preamp_stack $x $y_tail_bus 2 4
     }
 
     # Take outn and outp up to the loads on Metal3
     foreach x {-4.31 4.31} {
         suklat_via via2 m2 m3 $x $y_t1
-        suklat_preamp_vwire m3 $x $y_t1 [lindex $y_res 5]
+        suklat_vwire m3 $x $y_t1 [lindex $y_res 5]
     }
 
     # Place the nMOS equaliser and the eq inverter's nMOS
@@ -309,10 +297,10 @@ proc draw_suklat_preamp {} {
     suklat_pair m2 -0.405 [expr {$y_eq_join - 0.15}] -0.105 [expr {$y_pmos_join + 0.15}]
     set y_cross1 [expr {$y_pmos + 0.9}]
     set y_cross2 [expr {$y_pmos + 0.2}]
-    suklat_preamp_hwire m2 -0.765 0.255 $y_cross1
+    suklat_hwire m2 -0.765 0.255 $y_cross1
     suklat_via via1 m1 m2 -0.765 $y_cross1
     suklat_via via1 m1 m2 0.255 $y_cross1
-    suklat_preamp_hwire m2 -0.255 0.765 $y_cross2
+    suklat_hwire m2 -0.255 0.765 $y_cross2
     suklat_via via1 m1 m2 -0.255 $y_cross2
     suklat_via via1 m1 m2 0.765 $y_cross2
 
@@ -322,8 +310,8 @@ proc draw_suklat_preamp {} {
     suklat_via via1 m1 m2 -1.2 $y_pmos_gate
     suklat_via via1 m1 m2 -1.745 $y_inv_n
     suklat_via via1 m1 m2 -1.745 $y_inv_p
-    suklat_preamp_vwire m2 -1.745 $y_inv_n $y_inv_p
-    suklat_preamp_hwire m2 -1.745 -1.2 $y_pmos_gate
+    suklat_vwire m2 -1.745 $y_inv_n $y_inv_p
+    suklat_hwire m2 -1.745 -1.2 $y_pmos_gate
     suklat_rect m1 -2.385 [expr {$y_inv_p + 0.9}] -2.125 $y_ntap
 
     # Bus the bypass switches: vdd strips up to the tie, mid on Metal2 up to the loads
@@ -344,9 +332,9 @@ proc draw_suklat_preamp {} {
     suklat_rect m1 -7.2 3.75 -6.5 4.05
     suklat_preamp_stack -7.05 3.9 1 3
     set y_slow [expr {$y_eq + 0.7}]
-    suklat_preamp_vwire m3 -7.05 3.9 $y_slow
+    suklat_vwire m3 -7.05 3.9 $y_slow
     suklat_via via2 m2 m3 -7.05 $y_slow
-    suklat_preamp_hwire m2 -7.05 6.75 $y_slow
+    suklat_hwire m2 -7.05 6.75 $y_slow
     suklat_pair m2 -6.9 $y_slow -6.6 $y_pmos_gate
     suklat_via_pair via1 m1 m2 -6.75 $y_pmos_gate
     suklat_pair m1 -6.9 [expr {$y_pmos_gate - 0.08}] -6.33 [expr {$y_pmos_gate + 0.08}]
@@ -373,9 +361,9 @@ proc draw_suklat_preamp {} {
         suklat_rect m1 0.4 $y2 0.6 [expr {$y_mid + 0.1}]
         suklat_via via1 m1 m2 0.5 $y1
         suklat_via via1 m1 m2 -0.5 $y2
-        suklat_preamp_vwire m2 0.5 $y1 $y_mid
-        suklat_preamp_hwire m2 -0.5 0.5 $y_mid
-        suklat_preamp_vwire m2 -0.5 $y_mid $y2
+        suklat_vwire m2 0.5 $y1 $y_mid
+        suklat_hwire m2 -0.5 0.5 $y_mid
+        suklat_vwire m2 -0.5 $y_mid $y2
     }
 
     # Join the outer ends of rows 2 and 3, and of rows 4 and 5 for mid

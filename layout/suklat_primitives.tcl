@@ -15,10 +15,22 @@ proc suklat_snap {value} {
     return [format %.3f [expr {round($value * 200.0) / 200.0}]]
 }
 
-# Paint one rectangle in microns
+# Paint one rectangle in microns, its corners in either order
 proc suklat_rect {layer x1 y1 x2 y2} {
-    box values [suklat_snap $x1] [suklat_snap $y1] [suklat_snap $x2] [suklat_snap $y2]
+    box values [suklat_snap [expr {min($x1, $x2)}]] [suklat_snap [expr {min($y1, $y2)}]] \
+        [suklat_snap [expr {max($x1, $x2)}]] [suklat_snap [expr {max($y1, $y2)}]]
     paint $layer
+}
+
+# Paint a wire 0.3 um wide between two via centres, horizontal or vertical
+proc suklat_hwire {layer x1 x2 y} {
+    suklat_rect $layer [expr {min($x1, $x2) - 0.15}] [expr {$y - 0.15}] \
+        [expr {max($x1, $x2) + 0.15}] [expr {$y + 0.15}]
+}
+
+proc suklat_vwire {layer x y1 y2} {
+    suklat_rect $layer [expr {$x - 0.15}] [expr {min($y1, $y2) - 0.15}] \
+        [expr {$x + 0.15}] [expr {max($y1, $y2) + 0.15}]
 }
 
 # Paint a rectangle and its mirror image about x = 0
