@@ -2,7 +2,7 @@
 
 .include ../cells/suklat_bias.spice
 .include ../cells/suklat_latch.spice
-.param slowbit=0 sidebit=1 hold=80n edge=50p
+.param slowbit=0 sidebit=1 hold=40n edge=50p
 
 * supply and reference
 VDD vdd 0 {vdd}

@@ -269,3 +269,10 @@ Raw threshold on the running comparator
 
 Compact preamplifier with the wrong fingers
    A first compact drawing of the preamplifier used fingers of 4 um where the schematic has 2 um. LVS compares total widths only and passed, but the bias block's replica of the tail is made of 2u/0.4u fingers and tracks the tail only if the tail has the same fingers, and the full-code thresholds at slow_cold, -20 C, moved from about 37.5 to 33.1 mV. The drawing now holds every transistor at the schematic's finger width and count, each wide finger drawn as two 2u fingers stacked, and the thresholds read 37.4 and 37.5 mV again.
+
+DAC settling
+   The DAC's locked row asks for at most 0.5 LSB of error 4 ns after each of a search's first steps (0 to 128, 128 to 64, 64 to 96) and after the carry from 127 to 128, on either side, in both ranges. The bench (``benches/dac_settle.sp``) loads the DAC's ports as the preamplifier does, with its rppd load resistors and their range bypass and a sink of the pair's share of the tail, and with the latch's inputs, and biases it from the bias block. A first version of the bench loaded the ports with the whole preamplifier, whose own output capacitance gives the slow range a time constant of 0.65 to 0.83 ns (review, Q1), so that it judged the preamplifier's settling more than the DAC's. The step from 96 to 127 only prepares the carry and is printed but not judged. Each code holds 40 ns and its settled value is the mean of the hold's last 10 ns: on the redrawn DAC at every corner and temperature, that mean after 30 to 40 ns lay within 0.02 LSB of the one after 70 to 80 ns.
+
+   The DAC as first drawn read 1.5, 2.8, 0.4 and 0.6 LSB in the fast range and up to 24 LSB in the slow range at typical, 27 C: its 1u drivers charged 100 to 170 fF of drawn wiring on the switch gates, and the output did not move for 2 to 3 ns. The schematic DAC met the row in the fast range but read 0.46 to 0.60 LSB at fast_hot in the slow range on the step from 0 to 128. Probing it showed two slow tails: vbn, kicked by about 2 mV through the units' gate-drain capacitance when the most significant bit's tail moved from the dump's level to the summing node's, which rests 0.17 V higher at code zero, recovered with the slow bias diode's 5 ns; and vcn, pulled down by the selected cascode's source, recovered over tens of nanoseconds, and every unit's drain followed it. Two attempts did not help: bleeds of eight units on the cascodes' sources, to hold the summing node nearer its working level at code zero (0.65 LSB), and four times the decap on vcn (0.83 LSB). Each bit now has a cascode of its own (gate vcb) that holds its units' drains near 0.21 V whatever the summing node, the dump and vcn do, so a code step no longer moves the units' drains or kicks vbn. With that, the switches shrink to 20 nm a unit, the ports to 4u and the output and dump cascodes to 8u/0.3u, which keeps capacitance off the summing node and the outputs, and the output bleeds are eight units behind cascodes of their own. The bias takes 16 units, 6.3% of full scale, and vcn's mirror 12 units: with 8 the step at fast_hot read 0.43 LSB.
+
+   The redrawn DAC covers 2,373 um2, with 11.6 fF of wiring on its summing node and 0.85 fF on each port (0.1% apart). ``signoff run signoff/suklat_dac.toml`` reads 0.10 to 0.28 LSB over the three corners at -20, 27 and 85 C, the worst at fast_hot, 85 C, slow range, 0 to 128, and DRC, LVS and the planted fault pass. In ``block_dac`` on the schematic the step from 127 to 128 without mismatch is 0.21 LSB at slow_cold, against about zero before, because bit 7's drain sags about 20 mV at full scale; the mismatch sigma of that step is about 2.4 LSB.

@@ -9,7 +9,7 @@ import numpy as np
 sys.path.insert(0, os.path.dirname(os.path.abspath(__file__)))
 from suklat_measure import MeasureError, read_wrdata  # noqa: E402
 
-HOLD = 80e-9
+HOLD = 40e-9
 CODES = [0, 128, 64, 96, 127, 128]
 # the search's first steps and the most significant carry; 96 to 127 only sets up the carry
 JUDGED = [(0, 128), (128, 64), (64, 96), (127, 128)]

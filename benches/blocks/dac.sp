@@ -114,7 +114,7 @@ foreach r 1 0
         set margin_worst = "$&margin"
       end
       let on = floor(c/2^$bit) - 2*floor(c/2^($bit+1))
-      let drop = (on*v(xdac.sum) + (1 - on)*v(xdac.dump) - v(xdac.tail{$bit}))*1e3
+      let drop = (on*v(xdac.sum) + (1 - on)*v(xdac.dump) - v(xdac.steer{$bit}))*1e3
       if drop > $drop_worst
         set drop_worst = "$&drop"
       end
