@@ -98,7 +98,7 @@ offset-20: setup all
 # at every corner and temperature (outside CI)
 memory: setup all
 	signoff sim signoff/suklat.toml memory --corner typical,slow_cold,fast_hot --at temp=-20,27,85 \
-	  -j $(JOBS) --out build/memory
+	  --at group=0,1 -j $(JOBS) --out build/memory
 
 rate-shift: setup all
 	signoff sim signoff/suklat.toml rate_shift --corner typical,slow_cold,fast_hot --at temp=-20,27,85 \

@@ -95,13 +95,13 @@ Power is quoted at typical only, with the bench clock excluded. The bias block d
 
    Delay from the clock edge to full output at code zero against overdrive: the model (lines) and the extracted core (points), each overdrive after 0.5 V of the other sign, from the model bench at each corner (``make plots``).
 
-The model holds the integration time fixed, so it reads long at most overdrives, by 12.1% at worst (fast_hot, slow range, 1 mV).
+The model holds the integration time fixed, so it reads long at every overdrive, by 4.9 to 7.9% (model bench in the same run).
 
 .. figure:: plots/residual_model.png
 
    Residual offset after trim over 10,000 of the model's mismatch draws with noise and majority voting, at each corner (``make plots``).
 
-The model calibrates and decides at one clock. On the extracted core the fast range's threshold at 500 MHz lies up to 1.6 mV away from the one that the 125 MHz calibration trimmed at large codes, which the model leaves out, so its residual is smaller than that of the transistors.
+The model searches each range at its own clock, as the logic does, and reads the residual in use half the memory away from the trimmed centre. It takes the memory from a run of the memory bench at code zero at each corner (0.008 to 0.039 mV in the same run). On the six mismatch samples of the offset bench it predicts each sample's residual within 0.14 mV of the transistors', whose ramp resolves 0.1 mV (``scripts/model_samples.py``, which ``make test`` runs). Calibrated at 125 MHz instead, the fast range would carry the shift of its threshold between the two clocks, which the model takes from the same memory run and from the preamplifier's gain at the clock edge at each clock; on its own draws that costs no yield, because its offsets are small against the limit.
 
 .. figure:: plots/trim_transfer.png
 
@@ -114,8 +114,4 @@ The model calibrates and decides at one clock. On the extracted core the fast ra
 Limits not met
 --------------
 
-On the extracted core the fast range's residual offset reaches 1.65 mV on one of the six samples at fast_hot, against 1.5 mV. At large positive codes, the threshold at 500 MHz lies 1 to 1.6 mV above the one that the 125 MHz calibration trimmed. If you need the fast range within 1.5 mV at the fast corner, calibrate with clk at 500 MHz and read the threshold shift yourself, because that case is not characterised.
-
-At ff with wcs resistors and capacitors at 1.32 V, outside the three corners, the slow range decides 1 mV wrongly after 0.5 V of the other sign at full code.
-
-The kickback stretch row is missed: the latch's input pair, switched from the clock pin, kicks the preamplifier outputs hard enough that 13 to 26 mV reaches inp behind 200 ohm. If your source cannot take that, give it a lower impedance at the clock frequency. In the model, the probability that the delay exceeds 1 ns at slow_cold is 10^-5.4 against the stretch goal of 10^-9, because the latch's time constant is 69 ps there. Every open row and its best figure is listed in ``signoff/pending``.
+Every binding row of the specification is met at the three corners. The stretch rows are missed. The kickback reaches 21.6 to 40.9 mV at inp behind 200 ohm: the latch's input pair, switched from the clock pin, kicks the preamplifier outputs, and part of that reaches the inputs through the pair's gate-drain capacitance. The compact preamplifier carries less wiring on its inputs to smooth it than the first drawing did (25.8 mV at fast_hot). If your source cannot take that, give it a lower impedance at the clock frequency. In the model, the probability that the delay exceeds 1 ns at slow_cold is 10^-5.0 against the stretch goal of 10^-9, because the latch's time constant is 67 ps there. Every open item and its best figure is listed in ``signoff/pending``.

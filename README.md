@@ -19,38 +19,38 @@ Suklat is an offset-trimmed sense-amplifier comparator for the baseband ADC of a
 The table gives every row of the specification at the three corners: typical (tt, 1.2 V, 27 C), slow_cold (ss, 1.08 V, -20 C) and fast_hot (ff, 1.32 V, 85 C), each the worst value toward its limit over -20, 27 and 85 C where the row runs there and over six fixed-seed mismatch samples for the offset rows. The transistor rows ("extracted core") run on the preamplifier, the latch and the DAC extracted by Magic with their parallel fingers merged (`make pex`), with the bias block and the output latch from their schematics, so the sign-off labels them "on the schematic". The model rows come from the model bench (`model/`), which takes its parameters at each corner from simulations of the same netlists and is compared with the transistors in model_agreement. The logic rows come from the cocotb bench of the trim logic around the model, in Icarus, and the flow rows from the trim logic routed by the kit's stock OpenROAD flow (`flow/`). A row that is not met is listed in `signoff/pending`; the datasheet (`doc/datasheet.rst`) explains each one.
 
 <!-- results: scripts/results_table.py -->
-Written by `scripts/results_table.py` from the `signoff run signoff/suklat.toml` of commit 7af6af7.
+Written by `scripts/results_table.py` from the `signoff run signoff/suklat.toml` of commit 5a8f368.
 
 | row | source | typical | slow_cold | fast_hot | limit | status |
 |---|---|---|---|---|---|---|
-| delay_fast | extracted core | 0.376 | 0.6574 | 0.3514 | at most 0.7 ns | met |
-| delay_slow | extracted core | 0.3569 | 0.5993 | 0.2538 | at most 1.5 ns | met |
-| residual_offset_fast | extracted core | 1.25 | 1.25 | 1.65 | at most 1.5 mV | missed |
-| residual_offset_slow | extracted core | 0.25 | 0.25 | 0.65 | at most 1.5 mV | met |
-| raw_offset_fast | extracted core | -0.5371 to 8.057 | -0.3418 to 6.689 | -2.197 to 10.6 | none | quoted |
-| raw_offset_slow | extracted core | -0.1465 to 7.666 | -0.1465 to 6.689 | -1.807 to 9.229 | none | quoted |
-| trim_range_fast | extracted core | 35.86 | 37.58 | 34.1 | at least 30 mV | met |
-| trim_range_slow | extracted core | 40.16 | 42.85 | 37.15 | at least 30 mV | met |
-| noise_fast | extracted core | 0.476 | 0.2957 | 0.6872 | at most 1.0 mV rms | met |
-| power_fast | extracted core | 0.7587 | typical only | typical only | at most 1.0 mW | met |
-| power_slow | extracted core | 0.2301 | typical only | typical only | at most 0.25 mW | met |
+| delay_fast | extracted core | 0.3851 | 0.663 | 0.2658 | at most 0.7 ns | met |
+| delay_slow | extracted core | 0.3793 | 0.6397 | 0.2631 | at most 1.5 ns | met |
+| residual_offset_fast | extracted core | 0.15 | 0.15 | 0.25 | at most 1.5 mV | met |
+| residual_offset_slow | extracted core | 0.15 | 0.15 | 0.15 | at most 1.5 mV | met |
+| raw_offset_fast | extracted core | -1.66 to 3.027 | -2.832 to 2.871 | -1.465 to 3.848 | none | quoted |
+| raw_offset_slow | extracted core | -1.777 to 2.988 | -2.832 to 2.793 | -1.738 to 3.574 | none | quoted |
+| trim_range_fast | extracted core | 36.41 | 37.66 | 34.88 | at least 30 mV | met |
+| trim_range_slow | extracted core | 40.98 | 43.44 | 37.93 | at least 30 mV | met |
+| noise_fast | extracted core | 0.5533 | 0.3696 | 0.7528 | at most 1.0 mV rms | met |
+| power_fast | extracted core | 0.7603 | typical only | typical only | at most 1.0 mW | met |
+| power_slow | extracted core | 0.2315 | typical only | typical only | at most 0.25 mW | met |
 | function_typical | extracted core | 0 | typical only | typical only | at most 0 | met |
 | function | extracted core | 0 | 0 | 0 | at most 0 | met |
 | range_change | extracted core | 0 | 0 | 0 | at most 0 | met |
-| model_agreement | model | 10.73 | 8.2 | 12.14 | at most 20 % | met |
-| decision_error_rate | model | -3.26 | -7.22 | -2.081 | none | quoted |
+| model_agreement | model | 7.91 | 6.06 | 7.62 | at most 20 % | met |
+| decision_error_rate | model | -2.919 | -5.818 | -2.043 | none | quoted |
 | trim_yield | model | 100 | 100 | 100 | none | quoted |
-| kickback | extracted core | 19.67 | 13.12 | 25.84 | at most 2 mV | missed (stretch) |
-| metastability | model | -11.77 | -5.361 | -10.69 | at most -9 | missed (stretch) |
+| kickback | extracted core | 31.11 | 21.61 | 40.89 | at most 2 mV | missed (stretch) |
+| metastability | model | -12.47 | -4.987 | -19.52 | at most -9 | missed (stretch) |
 | logic_bench | RTL | 0 | one run | one run | at most 0 | met |
 | logic_reset | RTL | 0 | one run | one run | at most 0 | met |
 | logic_quiet | RTL | 0 | one run | one run | at most 0 | met |
 | flow_violations | routed logic | 0 | one run | one run | at most 0 | met |
-| flow_slack_slow | routed logic | 0.1161 | one run | one run | at least 0 ns | met |
+| flow_slack_slow | routed logic | 0.0895 | one run | one run | at least 0 ns | met |
 | flow_slack_fast | routed logic | 0.124 | one run | one run | at least 0 ns | met |
 <!-- end of results -->
 
-The drawn blocks are also judged alone: `signoff/suklat_preamp.toml` and `signoff/suklat_latch.toml` pass DRC, LVS and their one row each (preamp_noise, latch_function), and `signoff/suklat_dac.toml` passes DRC and LVS with its loop row open (the DAC has no loop). At the crossings (`make crossings`, once) delay_fast reads 0.21 to 0.65 ns and delay_slow 0.23 to 0.61 ns, except at ff with wcs resistors and capacitors, where delay_slow makes wrong 1 mV decisions after 0.5 V at full code; that case is listed in `signoff/pending`.
+The drawn blocks are also judged alone: `signoff/suklat_preamp.toml`, `signoff/suklat_latch.toml` and `signoff/suklat_dac.toml` pass DRC, LVS and their one row each (preamp_noise, latch_function, dac_settling) in the `signoff run` of each configuration at commit 5a8f368. The DAC settles to within 0.10 to 0.28 LSB of its final output 4 ns after the search's steps and the most significant carry. `make pex` prints each drawn block's extracted wiring: each preamplifier output carries 12.7 fF and each input 24.4 fF, the DAC's summing node 11.6 fF, and each differential pair of nets (inp and inn, outp and outn, lp and ln, the DAC's ports) is equal within 0.4%. The blocks cover 630, 338 and 2,373 um2.
 
 `doc/design_notes.rst` records the crossings, the 20-sample runs, the model's agreement and every design failure. After a run, every figure is in `build/signoff/suklat/report.json`.
 
@@ -64,7 +64,7 @@ The second command runs the measurement tests, then `signoff run` on every confi
 
     make test
 
-Other targets run parts alone: `make logic` runs the logic bench, `make flow` the OpenROAD flow of the trim logic, and `make plots` the model bench at the three corners and the datasheet's plots (it installs matplotlib). Two run outside CI: `make offset-20` runs the offset bench on 20 mismatch samples at slow_cold and at fast_hot, and `make crossings` runs the delay and block benches at the crossings of the ranges (`benches/crossings.toml`). `scripts/results_table.py` writes the table above and the datasheet's from the `spec/values.csv` of a `signoff run`.
+Other targets run parts alone: `make logic` runs the logic bench, `make flow` the OpenROAD flow of the trim logic, `make pex` the layout and extraction, and `make plots` the model bench at the three corners and the datasheet's plots (it installs matplotlib). Four run outside CI: `make offset-20` runs the offset bench on 20 mismatch samples at slow_cold and at fast_hot, `make memory` the memory bench (threshold after runs of equal decisions, and its shift between 125 and 500 MHz) at every corner and temperature, `make rate-shift` that shift on six mismatch samples at every corner and temperature, and `make crossings` the delay and block benches at the crossings of the ranges (`benches/crossings.toml`); it fails when any run fails. `make test` ends by comparing the model's residual with the transistors' on the offset bench's samples (`scripts/model_samples.py`). `scripts/results_table.py` writes the table above and the datasheet's from the `spec/values.csv` of a `signoff run`.
 
 Only a run whose last line reads SIGNOFF PASS is signed off. While items stand in `signoff/pending`, the run ends in SIGNOFF OPEN.
 
