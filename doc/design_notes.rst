@@ -276,3 +276,21 @@ DAC settling
    The DAC as first drawn read 1.5, 2.8, 0.4 and 0.6 LSB in the fast range and up to 24 LSB in the slow range at typical, 27 C: its 1u drivers charged 100 to 170 fF of drawn wiring on the switch gates, and the output did not move for 2 to 3 ns. The schematic DAC met the row in the fast range but read 0.46 to 0.60 LSB at fast_hot in the slow range on the step from 0 to 128. Probing it showed two slow tails: vbn, kicked by about 2 mV through the units' gate-drain capacitance when the most significant bit's tail moved from the dump's level to the summing node's, which rests 0.17 V higher at code zero, recovered with the slow bias diode's 5 ns; and vcn, pulled down by the selected cascode's source, recovered over tens of nanoseconds, and every unit's drain followed it. Two attempts did not help: bleeds of eight units on the cascodes' sources, to hold the summing node nearer its working level at code zero (0.65 LSB), and four times the decap on vcn (0.83 LSB). Each bit now has a cascode of its own (gate vcb) that holds its units' drains near 0.21 V whatever the summing node, the dump and vcn do, so a code step no longer moves the units' drains or kicks vbn. With that, the switches shrink to 20 nm a unit, the ports to 4u and the output and dump cascodes to 8u/0.3u, which keeps capacitance off the summing node and the outputs, and the output bleeds are eight units behind cascodes of their own. The bias takes 16 units, 6.3% of full scale, and vcn's mirror 12 units: with 8 the step at fast_hot read 0.43 LSB.
 
    The redrawn DAC covers 2,373 um2, with 11.6 fF of wiring on its summing node and 0.85 fF on each port (0.1% apart). ``signoff run signoff/suklat_dac.toml`` reads 0.10 to 0.28 LSB over the three corners at -20, 27 and 85 C, the worst at fast_hot, 85 C, slow range, 0 to 128, and DRC, LVS and the planted fault pass. In ``block_dac`` on the schematic the step from 127 to 128 without mismatch is 0.21 LSB at slow_cold, against about zero before, because bit 7's drain sags about 20 mV at full scale; the mismatch sigma of that step is about 2.4 LSB.
+
+Clock switch inside the calibration
+   A first version of the logic waited a fixed 16 edges between the two searches, so the receiver had to switch the clock between edges 86 and 98. A second cal pulse in that gap, or a reset there, would have left a receiver switching at the wrong time and the slow search at 500 MHz, with nothing to flag it (review, Q5). The slow search now also waits until both synchroniser stages have seen cal low, so you hold cal, switch the clock and then lower cal. The logic bench covers a short pulse with the switch at edges 86 and 98, cal held with the switch at edge 150 (the slow search then starts at edge 154), pulses of 1 to 40 cycles, a second pulse in the gap and a reset there: 2673 checks, no failure, no unknown output after reset and no transition after done.
+
+Decision register and its hold path
+   With the decision registered once before the votes, the flow gives a one-cycle path from the decision pin at 500 MHz. The decision's input delays first counted from the registers' mean clock arrival, like the other ports, but q can move 78 ps after the edge at the clk pin (fast_hot, a large input), before the gated clock reaches the register (review, Q6). They now count from the clk port, 0.078 to 0.7 ns, and the flow closes the hold path: ``make flow`` reads no violation and a worst slack of 0.090 ns at the slow corner and 0.124 ns at the fast corner.
+
+Memory and shift in the model
+   The model bench runs the memory deck at code zero in the fast range at 500 and 125 MHz and in the slow range, with one prior decision and narrower windows than the memory bench, and a deck of the preamplifier's gain at the clock edge at both clocks. The memory enters the residual in use as half its value either way; the shift between the clocks enters only a range calibrated at another clock, so the design's ranges carry none, and the model prints the yield of a 125 MHz calibration of the fast range beside its own. In the ``signoff run`` of commit 5a8f368 the memory read 0.008 to 0.039 mV, the nominal shift -0.047 to 0 mV, and the gain at the edge 3.08 against 3.27 at typical, 3.02 against 3.75 at slow_cold and 2.72 against 2.78 at fast_hot. ``scripts/model_samples.py`` compares the model's residual with the transistors' on the offset bench's six samples at each corner: the codes agree within two and the residuals within 0.14 mV. Before the DAC was redrawn the stored codes lay five to eight codes from the model's, because the summing node's capacitance on the selected port moved the threshold with the side bit at code zero.
+
+Merged netlists in a fixed order
+   Magic writes its extracted capacitors in another order in each extraction, even of one GDS, which moved model_agreement and one ramp step between builds. The merge now sorts and renumbers the devices and the capacitors and sums each merged device's junctions in sorted order. ``tests/test_extraction.py`` extracts each drawn block twice and finds the same bytes, where Magic's own two netlists of the DAC differed.
+
+Rate shift on the finished circuit
+   ``make rate-shift`` bisects the fast range's centre at 500 and at 125 MHz, at code zero, on the six mismatch samples at each corner and at -20, 27 and 85 C (54 runs, 77 min on four of the eight cores). The worst sample reads -0.20, -0.24 and -0.28 mV at typical, -0.35, -0.42 and -0.53 mV at slow_cold and -0.13, -0.16 and -0.18 mV at fast_hot, at the three temperatures. The same sample is the worst everywhere although its offset is only 0.2 to 1.2 mV, so the shift now follows the latch's own offset rather than the part's whole offset. That is over the 0.1 mV target, and is why each range is calibrated at its own clock: a range then never decides at a clock other than the one it was trimmed at, and the shift enters no residual. At slow_cold the preamplifier's gain at the clock edge is 3.02 at 500 MHz against 3.75 at 125 MHz, which is where the largest shift lies.
+
+Twenty samples
+   ``make offset-20`` ran the offset bench on 20 samples at slow_cold and at fast_hot on the finished, extracted core (40 runs, 50 min on four cores). The fast residual reads 0.05 to 0.25 mV at both corners and the slow residual 0.05 to 0.45 mV at slow_cold and 0.05 to 0.15 mV at fast_hot. The raw offsets span -6.0 to 6.5 mV (fast) and -5.2 to 4.5 mV (slow), and the codes -41 to +38. The first six samples are the ones that CI runs, so these runs share six of their samples with the CI rows; on the landed circuit the 20 samples of a seed that no run of the project uses read up to 1.65 mV.

@@ -1,7 +1,7 @@
 Design review
 =============
 
-The plan was reviewed before design work by reading and hand calculation, and a second review of the plan added cases C1 to C4. The landed circuit was then reviewed by simulation (L1 to L7). The changes that followed, to the latch's clocking, the output latch, the trim DAC and the tail's bias, were reviewed three times before they were built (S1 to S19): each time the plan and the specification went to a reviewer who had no part in the plan and who worked concrete cases through it, mostly by simulation of a rough prototype. Each row names the test or run in this project that covers the case, or says that it is still open. A run named here is a ``signoff sim`` run of the schematic unless the row says otherwise. Open rows are listed in ``signoff/pending``.
+The plan was reviewed before design work by reading and hand calculation, and a second review of the plan added cases C1 to C4. The landed circuit was then reviewed by simulation (L1 to L7). The changes that followed, to the latch's clocking, the output latch, the trim DAC and the tail's bias, were reviewed three times before they were built (S1 to S19): each time the plan and the specification went to a reviewer who had no part in the plan and who worked concrete cases through it, mostly by simulation of a rough prototype. The drawn core was then reviewed by simulation (M1 to M8, with P4 from a reading of the next plan), and the changes that followed, to the output latch and to the calibration of each range at its own clock, were reviewed in the same way before they were kept (Q1 to Q7). Each row names the test or run in this project that covers the case, or says that it is still open. A run named here is a ``signoff sim`` run of the schematic unless the row says otherwise. Open rows are listed in ``signoff/pending``.
 
 Plan
 ----
