@@ -81,12 +81,21 @@ sim: setup all
 pytest: setup
 	python3 -m pytest -q tests
 
-# run every sign-off configuration and print the open items
+# run every sign-off configuration at once, each into its own log, then print the logs in order;
+# the block configurations share the cores with the comparator's runs instead of waiting for them
 signoff: all
-	@status=0; for config in $(CONFIGS); do \
+	@mkdir -p build/signoff-logs; rm -f build/signoff-logs/*; \
+	for config in $(CONFIGS); do \
 	  case $$config in *.limits.toml) continue;; esac; \
-	  echo "== signoff run $$config"; \
-	  signoff run $$config || status=1; \
+	  name=$$(basename $$config .toml); \
+	  ( signoff run $$config > build/signoff-logs/$$name.log 2>&1; \
+	    echo $$? > build/signoff-logs/$$name.rc ) & \
+	done; wait; status=0; \
+	for config in $(CONFIGS); do \
+	  case $$config in *.limits.toml) continue;; esac; \
+	  name=$$(basename $$config .toml); \
+	  echo "== signoff run $$config"; cat build/signoff-logs/$$name.log; \
+	  test "$$(cat build/signoff-logs/$$name.rc 2>/dev/null)" = 0 || status=1; \
 	done; exit $$status
 
 # run the offset bench on 20 mismatch samples at slow_cold and at fast_hot (outside CI)

@@ -39,14 +39,25 @@ VCLK clk 0 0
 Xlatch vdd 0 clk outp outn lp ln suklat_latch
 
 * step the code 0, 128, 64, 96, 127, 128, one hold apart
-VD7 d7 0 pwl(0 0 {1*hold} 0 {1*hold+edge} {vdd} {2*hold} {vdd} {2*hold+edge} 0 {5*hold} 0 {5*hold+edge} {vdd})
-VD6 d6 0 pwl(0 0 {2*hold} 0 {2*hold+edge} {vdd} {5*hold} {vdd} {5*hold+edge} 0)
-VD5 d5 0 pwl(0 0 {3*hold} 0 {3*hold+edge} {vdd} {5*hold} {vdd} {5*hold+edge} 0)
-VD4 d4 0 pwl(0 0 {4*hold} 0 {4*hold+edge} {vdd} {5*hold} {vdd} {5*hold+edge} 0)
-VD3 d3 0 pwl(0 0 {4*hold} 0 {4*hold+edge} {vdd} {5*hold} {vdd} {5*hold+edge} 0)
-VD2 d2 0 pwl(0 0 {4*hold} 0 {4*hold+edge} {vdd} {5*hold} {vdd} {5*hold+edge} 0)
-VD1 d1 0 pwl(0 0 {4*hold} 0 {4*hold+edge} {vdd} {5*hold} {vdd} {5*hold+edge} 0)
-VD0 d0 0 pwl(0 0 {4*hold} 0 {4*hold+edge} {vdd} {5*hold} {vdd} {5*hold+edge} 0)
+VD7 s7 0 pwl(0 0 {1*hold} 0 {1*hold+edge} {vdd} {2*hold} {vdd} {2*hold+edge} 0 {5*hold} 0 {5*hold+edge} {vdd})
+VD6 s6 0 pwl(0 0 {2*hold} 0 {2*hold+edge} {vdd} {5*hold} {vdd} {5*hold+edge} 0)
+VD5 s5 0 pwl(0 0 {3*hold} 0 {3*hold+edge} {vdd} {5*hold} {vdd} {5*hold+edge} 0)
+VD4 s4 0 pwl(0 0 {4*hold} 0 {4*hold+edge} {vdd} {5*hold} {vdd} {5*hold+edge} 0)
+VD3 s3 0 pwl(0 0 {4*hold} 0 {4*hold+edge} {vdd} {5*hold} {vdd} {5*hold+edge} 0)
+VD2 s2 0 pwl(0 0 {4*hold} 0 {4*hold+edge} {vdd} {5*hold} {vdd} {5*hold+edge} 0)
+VD1 s1 0 pwl(0 0 {4*hold} 0 {4*hold+edge} {vdd} {5*hold} {vdd} {5*hold+edge} 0)
+VD0 s0 0 pwl(0 0 {4*hold} 0 {4*hold+edge} {vdd} {5*hold} {vdd} {5*hold+edge} 0)
+
+* drive each bit through about the output resistance of a small logic gate: with ideal sources,
+* ngspice's step collapsed at slow_cold where five or eight bits switch at once
+RD7 s7 d7 2k
+RD6 s6 d6 2k
+RD5 s5 d5 2k
+RD4 s4 d4 2k
+RD3 s3 d3 2k
+RD2 s2 d2 2k
+RD1 s1 d1 2k
+RD0 s0 d0 2k
 
 Xdac vdd 0 vbn side d7 d6 d5 d4 d3 d2 d1 d0 outp outn suklat_dac
 
@@ -66,7 +77,9 @@ while r < 2
     alterparam sidebit = $&s
     reset
     let tstop = 6*holdc
-    tran 10p $&tstop 0 20p
+    * a largest step of 50 ps read within 0.003 LSB of 20 ps at slow_cold, in a third of the time;
+    * 200 ps read 0.05 LSB high
+    tran 10p $&tstop 0 50p
     wrdata dac_settle_$&r$&s v(outp) v(outn)
     destroy all
     let s = s + 1

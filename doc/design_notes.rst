@@ -275,7 +275,9 @@ DAC settling
 
    The DAC as first drawn read 1.5, 2.8, 0.4 and 0.6 LSB in the fast range and up to 24 LSB in the slow range at typical, 27 C: its 1u drivers charged 100 to 170 fF of drawn wiring on the switch gates, and the output did not move for 2 to 3 ns. The schematic DAC met the row in the fast range but read 0.46 to 0.60 LSB at fast_hot in the slow range on the step from 0 to 128. Probing it showed two slow tails: vbn, kicked by about 2 mV through the units' gate-drain capacitance when the most significant bit's tail moved from the dump's level to the summing node's, which rests 0.17 V higher at code zero, recovered with the slow bias diode's 5 ns; and vcn, pulled down by the selected cascode's source, recovered over tens of nanoseconds, and every unit's drain followed it. Two attempts did not help: bleeds of eight units on the cascodes' sources, to hold the summing node nearer its working level at code zero (0.65 LSB), and four times the decap on vcn (0.83 LSB). Each bit now has a cascode of its own (gate vcb) that holds its units' drains near 0.21 V whatever the summing node, the dump and vcn do, so a code step no longer moves the units' drains or kicks vbn. With that, the switches shrink to 20 nm a unit, the ports to 4u and the output and dump cascodes to 8u/0.3u, which keeps capacitance off the summing node and the outputs, and the output bleeds are eight units behind cascodes of their own. The bias takes 16 units, 6.3% of full scale, and vcn's mirror 12 units: with 8 the step at fast_hot read 0.43 LSB.
 
-   The redrawn DAC covers 2,373 um2, with 11.6 fF of wiring on its summing node and 0.85 fF on each port (0.1% apart). ``signoff run signoff/suklat_dac.toml`` reads 0.10 to 0.28 LSB over the three corners at -20, 27 and 85 C, the worst at fast_hot, 85 C, slow range, 0 to 128, and DRC, LVS and the planted fault pass. In ``block_dac`` on the schematic the step from 127 to 128 without mismatch is 0.21 LSB at slow_cold, against about zero before, because bit 7's drain sags about 20 mV at full scale; the mismatch sigma of that step is about 2.4 LSB.
+   The redrawn DAC covers 2,373 um2, with 11.6 fF of wiring on its summing node and 0.85 fF on each port (0.1% apart). ``signoff run signoff/suklat_dac.toml`` at commit 5a8f368 (80 ns hold) read 0.10 to 0.28 LSB over the three corners at -20, 27 and 85 C, the worst at fast_hot, 85 C, slow range, 0 to 128, and DRC, LVS and the planted fault pass. In ``block_dac`` on the schematic the step from 127 to 128 without mismatch is 0.21 LSB at slow_cold, against about zero before, because bit 7's drain sags about 20 mV at full scale; the mismatch sigma of that step is about 2.4 LSB.
+
+   With the hold cut from 80 to 40 ns, two of the nine runs of ``signoff run signoff/suklat_dac.toml`` (slow_cold, 27 and 85 C, slow range) stopped with "timestep too small" exactly where five or eight bits switch at once (160 and 200 ns), so CI failed on that row. Ideal 50 ps sources on the switch gates were the cause, and 100 Newton iterations a step did not help. Each bit now comes through 2 kohm, about the output resistance of a small logic gate, and every run finishes. A largest step of 50 ps reads within 0.003 LSB of 20 ps at slow_cold in a third of the time (200 ps read 0.05 LSB high), so the bench now uses 50 ps. The whole configuration then read 0.09 to 0.27 LSB, the worst at fast_hot, 85 C, and its spec check took 101 s against 370 s.
 
 Clock switch inside the calibration
    A first version of the logic waited a fixed 16 edges between the two searches, so the receiver had to switch the clock between edges 86 and 98. A second cal pulse in that gap, or a reset there, would have left a receiver switching at the wrong time and the slow search at 500 MHz, with nothing to flag it (review, Q5). The slow search now also waits until both synchroniser stages have seen cal low, so you hold cal, switch the clock and then lower cal. The logic bench covers a short pulse with the switch at edges 86 and 98, cal held with the switch at edge 150 (the slow search then starts at edge 154), pulses of 1 to 40 cycles, a second pulse in the gap and a reset there: 2673 checks, no failure, no unknown output after reset and no transition after done.
