@@ -252,6 +252,8 @@ The entries below follow the review of the drawn core (``doc/design_review.rst``
 Memory of the output latch
    The memory bench (``benches/memory.sp``) bisects the threshold after three decisions of 1 and after three of 0, at code zero and at full code of either side, in the fast range at 500 and at 125 MHz and in the slow range at 125 MHz. On the landed circuit at fast_hot, 85 C, it read 0.58, 0.57 and 0.57 mV in the fast range at 500 MHz, 0.50, 0.47 and 0.47 mV at 125 MHz, and 0.44, 0.47 and 0.46 mV in the slow range: after a run of 1 the threshold lies lower, so the comparator tends to repeat its decision. The NAND latch hung its pull-up pMOS on lp and ln, and the channel of that pMOS forms with its drain at vdd or at ground according to the stored decision, so the load on the regenerating nodes followed the last decision. The 1u capacitors that were to balance it left most of it. Now lp and ln each drive one inverter alone, a second inverter drives the NAND latch, and the falling output is pulled down from the first inverter. The same bench then read 0.027, 0.051 and 0.035 mV in the fast range at 500 MHz (fast_hot, 85 C). The rising output now moves three gates after lp or ln falls instead of one, which cost about 40 ps at code zero at slow_cold, -20 C (``delay_fast``: 545 against 585 ps with the compact preamplifier).
 
+   ``make memory`` then ran the bench on the finished core at the three corners and at -20, 27 and 85 C (18 runs, 35 min on the eight cores, 254 CPU minutes). The memory reads at most 0.051 mV, in the fast range at 500 MHz at full code of side 1 (slow_cold, 85 C); at most 0.035 mV at code zero, 0.027 mV in the fast range at 125 MHz and 0.035 mV in the slow range. That meets the 0.1 mV target everywhere. The same runs give the shift of the fast range's centre from 125 to 500 MHz without mismatch: -0.065 to +0.006 mV at code zero, but +0.11 to +0.40 mV at full code of side 1 and -0.12 to -0.40 mV at full code of side 0, largest at fast_hot, 85 C. The full code's threshold (about 48 mV at fast_hot) moves by 0.8% between the clocks, as the preamplifier's gain at the clock edge does. This misses the 0.1 mV target, and is the second reason to calibrate each range at its own clock.
+
 Size of the first inverters
    First inverters of 2u/4u released the equaliser about 0.1 ns sooner, but their Miller capacitance left 0.090 mV of memory at code zero against 0.051 mV with 1u/2u, and slowed the StrongARM's regeneration at slow_cold from 70 to 87 to 89 ps against 79 to 81 ps with 1u/2u (``block_latch``, schematic). The inverters are 1u/2u.
 
@@ -293,6 +295,9 @@ Merged netlists in a fixed order
 
 Rate shift on the finished circuit
    ``make rate-shift`` bisects the fast range's centre at 500 and at 125 MHz, at code zero, on the six mismatch samples at each corner and at -20, 27 and 85 C (54 runs, 77 min on four of the eight cores). The worst sample reads -0.20, -0.24 and -0.28 mV at typical, -0.35, -0.42 and -0.53 mV at slow_cold and -0.13, -0.16 and -0.18 mV at fast_hot, at the three temperatures. The same sample is the worst everywhere although its offset is only 0.2 to 1.2 mV, so the shift now follows the latch's own offset rather than the part's whole offset. That is over the 0.1 mV target, and is why each range is calibrated at its own clock: a range then never decides at a clock other than the one it was trimmed at, and the shift enters no residual. At slow_cold the preamplifier's gain at the clock edge is 3.02 at 500 MHz against 3.75 at 125 MHz, which is where the largest shift lies.
+
+Stretch rows on the finished circuit
+   In the ``signoff run`` of ``.ci/run`` on a clean clone at commit cb51ecd the kickback reads 31.1, 21.6 and 40.9 mV at typical, slow_cold and fast_hot, against 17.7 to 25.8 mV on the first drawing. The compact preamplifier's inputs carry 24 fF of wiring against 75 fF before, and that wiring had smoothed the kick at inp behind 200 ohm; no run put the wiring back to separate this from the other changes. The model's log10 P(delay > 1 ns) reads -12.5, -4.99 and -19.5, so metastability stays missed at slow_cold, where the latch's time constant is 67 ps and the integration 447 ps. Both are stretch rows and stay in ``signoff/pending``.
 
 Twenty samples
    ``make offset-20`` ran the offset bench on 20 samples at slow_cold and at fast_hot on the finished, extracted core (40 runs, 50 min on four cores). The fast residual reads 0.05 to 0.25 mV at both corners and the slow residual 0.05 to 0.45 mV at slow_cold and 0.05 to 0.15 mV at fast_hot. The raw offsets span -6.0 to 6.5 mV (fast) and -5.2 to 4.5 mV (slow), and the codes -41 to +38. The first six samples are the ones that CI runs, so these runs share six of their samples with the CI rows; on the landed circuit the 20 samples of a seed that no run of the project uses read up to 1.65 mV.
