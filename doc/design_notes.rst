@@ -296,6 +296,9 @@ Merged netlists in a fixed order
 Rate shift on the finished circuit
    ``make rate-shift`` bisects the fast range's centre at 500 and at 125 MHz, at code zero, on the six mismatch samples at each corner and at -20, 27 and 85 C (54 runs, 77 min on four of the eight cores). The worst sample reads -0.20, -0.24 and -0.28 mV at typical, -0.35, -0.42 and -0.53 mV at slow_cold and -0.13, -0.16 and -0.18 mV at fast_hot, at the three temperatures. The same sample is the worst everywhere although its offset is only 0.2 to 1.2 mV, so the shift now follows the latch's own offset rather than the part's whole offset. That is over the 0.1 mV target, and is why each range is calibrated at its own clock: a range then never decides at a clock other than the one it was trimmed at, and the shift enters no residual. At slow_cold the preamplifier's gain at the clock edge is 3.02 at 500 MHz against 3.75 at 125 MHz, which is where the largest shift lies.
 
+Crossings on the finished core
+   ``make crossings`` ran on the finished core (commit 144bcb1; 16 min on the eight cores, 115 CPU minutes), with the delay benches on the extracted preamplifier, latch and DAC and the block benches on the schematic. All 22 delay runs met their rows with no wrong decision: ss, 1.08 V, 85 C: 0.655 and 0.628 ns (delay_fast and delay_slow); ff, 1.08 V, 85 C: 0.379 and 0.375 ns; ff, 1.32 V, -20 C: 0.236 and 0.234 ns; slow_cold with vcm 0.90 V: 0.652 and 0.639 ns; fast_hot with vcm 0.80 V: 0.267 and 0.264 ns; ss_res_bcs: 0.643 to 0.657 and 0.620 to 0.637 ns; ff_res_wcs: 0.234 to 0.265 and 0.235 to 0.264 ns. The slow range at ff_res_wcs, which made wrong 1 mV decisions at full code on the first drawing, now decides every one right. Two changes since bear on it, the per-bit cascodes, which hold the DAC's units out of the overload, and the compact preamplifier, whose outputs carry 12.7 fF of wiring against 81 fF; no run separated the two. Every block bench ran: the preamplifier's gain at the clock edge reads 2.54 to 3.68, the latch's time constant 26 to 80 ps and its kick 307 to 643 mV, and the DAC's drain headroom at full code 318 to 387 mV (quoted, not judged).
+
 Stretch rows on the finished circuit
    In the ``signoff run`` of ``.ci/run`` on a clean clone at commit cb51ecd the kickback reads 31.1, 21.6 and 40.9 mV at typical, slow_cold and fast_hot, against 17.7 to 25.8 mV on the first drawing. The compact preamplifier's inputs carry 24 fF of wiring against 75 fF before, and that wiring had smoothed the kick at inp behind 200 ohm; no run put the wiring back to separate this from the other changes. The model's log10 P(delay > 1 ns) reads -12.5, -4.99 and -19.5, so metastability stays missed at slow_cold, where the latch's time constant is 67 ps and the integration 447 ps. Both are stretch rows and stay in ``signoff/pending``.
 
