@@ -4,6 +4,7 @@ STDCELL_V := $(PDK_ROOT)/ihp-sg13g2/libs.ref/sg13g2_stdcell/verilog
 LOGIC_SOURCES := rtl/suklat_trim.sv
 COSIM := build/cosim/suklat_trim.vvp
 CONFIGS := $(wildcard signoff/*.toml)
+RUN_CONFIGS = $(filter-out %.limits.toml,$(CONFIGS))
 JOBS := $(shell nproc)
 
 .PHONY: all setup sim logic logic-sv flow plots layout pex test pytest signoff pending offset-20 memory rate-shift model-samples crossings clean
@@ -85,14 +86,12 @@ pytest: setup
 # the block configurations share the cores with the comparator's runs instead of waiting for them
 signoff: all
 	@mkdir -p build/signoff-logs; rm -f build/signoff-logs/*; \
-	for config in $(CONFIGS); do \
-	  case $$config in *.limits.toml) continue;; esac; \
+	for config in $(RUN_CONFIGS); do \
 	  name=$$(basename $$config .toml); \
 	  ( signoff run $$config > build/signoff-logs/$$name.log 2>&1; \
 	    echo $$? > build/signoff-logs/$$name.rc ) & \
 	done; wait; status=0; \
-	for config in $(CONFIGS); do \
-	  case $$config in *.limits.toml) continue;; esac; \
+	for config in $(RUN_CONFIGS); do \
 	  name=$$(basename $$config .toml); \
 	  echo "== signoff run $$config"; cat build/signoff-logs/$$name.log; \
 	  test "$$(cat build/signoff-logs/$$name.rc 2>/dev/null)" = 0 || status=1; \
