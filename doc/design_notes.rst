@@ -300,7 +300,7 @@ Crossings on the finished core
    ``make crossings`` ran on the finished core (commit 144bcb1; 16 min on the eight cores, 115 CPU minutes), with the delay benches on the extracted preamplifier, latch and DAC and the block benches on the schematic. All 22 delay runs met their rows with no wrong decision: ss, 1.08 V, 85 C: 0.655 and 0.628 ns (delay_fast and delay_slow); ff, 1.08 V, 85 C: 0.379 and 0.375 ns; ff, 1.32 V, -20 C: 0.236 and 0.234 ns; slow_cold with vcm 0.90 V: 0.652 and 0.639 ns; fast_hot with vcm 0.80 V: 0.267 and 0.264 ns; ss_res_bcs: 0.643 to 0.657 and 0.620 to 0.637 ns; ff_res_wcs: 0.234 to 0.265 and 0.235 to 0.264 ns. The slow range at ff_res_wcs, which made wrong 1 mV decisions at full code on the first drawing, now decides every one right. Two changes since bear on it, the per-bit cascodes, which hold the DAC's units out of the overload, and the compact preamplifier, whose outputs carry 12.7 fF of wiring against 81 fF; no run separated the two. Every block bench ran: the preamplifier's gain at the clock edge reads 2.54 to 3.68, the latch's time constant 26 to 80 ps and its kick 307 to 643 mV, and the DAC's drain headroom at full code 318 to 387 mV (quoted, not judged).
 
 CI time on the finished core
-   The ``.ci/run`` of commit cb51ecd on the project's CI failed after 2271 s: two runs of the DAC's settling row stopped (see DAC settling above). On a clean clone here, the same commit spent 2289 s on the comparator's rows alone, beside other runs. The comparator's rows took about 17,700 CPU-seconds: the offset bench 6,690 (18 runs of about 370 s, of which 278 s is the calibration transient with its 186 clock edges and the two ramps), delay_slow 3,490, delay_fast 2,100, trim 2,070, the function bench 1,420 and the model 1,080. Of the offset bench's 39,700 steps, 30,400 are under 20 ps, around the clock edges, and only 4,200 are at the 200 ps largest step, so a larger step would not shorten it. ``make signoff`` now runs the four configurations side by side, and the DAC's bench takes 50 ps steps. ``.ci/run`` on a clean clone of commit a2dd51d with an empty HOME then took 1908 s (31.8 min, 236 min of CPU) and ended green with SIGNOFF PASS for all four configurations: 1799 s of the comparator's rows and 90 s for its planted faults. A second clean-clone run, of commit 3deab47 (the same but for one line of the Makefile), took 1790 s (29.8 min, 221 min of CPU; 1686 s of the comparator's rows), also green with four SIGNOFF PASS. The first is 1.8 min over the 30 minutes that CI aims at and the second just within them, against 1533 s for the last green run before the calibration at each range's own clock; the offset and function benches now run a calibration of 186 edges, and the model runs its memory and gain decks. No run timed these parts apart.
+   The ``.ci/run`` of commit cb51ecd on the project's CI failed after 2271 s: two runs of the DAC's settling row stopped (see DAC settling above). On a clean clone here, the same commit spent 2289 s on the comparator's rows alone, beside other runs. The comparator's rows took about 17,700 CPU-seconds: the offset bench 6,690 (18 runs of about 370 s, of which 278 s is the calibration transient with its 186 clock edges and the two ramps), delay_slow 3,490, delay_fast 2,100, trim 2,070, the function bench 1,420 and the model 1,080. Of the offset bench's 39,700 steps, 30,400 are under 20 ps, around the clock edges, and only 4,200 are at the 200 ps largest step, so a larger step would not shorten it. ``make signoff`` now runs the four configurations side by side, and the DAC's bench takes 50 ps steps. ``.ci/run`` on a clean clone of commit a2dd51d with an empty HOME then took 1908 s (31.8 min, 236 min of CPU) and ended green with SIGNOFF PASS for all four configurations: 1799 s of the comparator's rows and 90 s for its planted faults. A second clean-clone run, of commit 3deab47 (the same circuits and benches; only the design notes and the way the Makefile filters its list of configurations changed), took 1790 s (29.8 min, 221 min of CPU; 1686 s of the comparator's rows), also green with four SIGNOFF PASS. The first is 1.8 min over the 30 minutes that CI aims at and the second just within them, against 1533 s for the last green run before the calibration at each range's own clock; the offset and function benches now run a calibration of 186 edges, and the model runs its memory and gain decks. No run timed these parts apart.
 
 Stretch rows on the finished circuit
    In the ``signoff run`` of ``.ci/run`` on a clean clone at commit cb51ecd the kickback reads 31.1, 21.6 and 40.9 mV at typical, slow_cold and fast_hot, against 17.7 to 25.8 mV on the first drawing. The compact preamplifier's inputs carry 24 fF of wiring against 75 fF before, and that wiring had smoothed the kick at inp behind 200 ohm; no run put the wiring back to separate this from the other changes. The model's log10 P(delay > 1 ns) reads -12.5, -4.99 and -19.5, so metastability stays missed at slow_cold, where the latch's time constant is 67 ps and the integration 447 ps. Both are stretch rows and stay in ``signoff/pending``.
