@@ -51,7 +51,7 @@ Clock high evaluates and clock low resets. The latch's tail is switched by the c
 Calibration
 -----------
 
-Each range is trimmed at the clock at which you use it: the fast range at 500 MHz and the slow range at 125 MHz. The fast range's threshold depends on the clock, because at 500 MHz its preamplifier has not fully settled by the clock edge and the latch's own offset reaches the input through less gain than at 125 MHz. On the six mismatch samples at fast_hot that shift reached 1.2 mV on the circuit before this change (design notes, memory and rate shift), so a calibration at 125 MHz would not hold the fast range within 1.5 mV. On the finished core without mismatch the shift is under 0.07 mV at code zero but reaches 0.40 mV at full code (fast_hot, 85 C, ``make memory``). The threshold does not depend on the comparator's previous decisions by more than 0.051 mV at any corner (the same runs: threshold after three decisions of 1 less that after three of 0).
+Each range is trimmed at the clock at which you use it: the fast range at 500 MHz and the slow range at 125 MHz. The fast range's threshold depends on the clock, because at 500 MHz its preamplifier has not fully settled by the clock edge and the latch's own offset reaches the input through less gain than at 125 MHz. On the six mismatch samples at fast_hot that shift reached 1.2 mV on the circuit before this change (design notes, memory and rate shift), so a calibration at 125 MHz would not hold the fast range within 1.5 mV. On the finished core without mismatch the shift is under 0.07 mV at code zero but reaches 0.40 mV at full code (fast_hot, 85 C; ``make memory`` at commit c479119 on the extracted preamplifier, latch and DAC). The threshold does not depend on the comparator's previous decisions by more than 0.051 mV at any corner (the same runs: threshold after three decisions of 1 less that after three of 0).
 
 Hold the inputs at the same voltage, run clk at 500 MHz and raise cal. The logic closes the input short, which ties inp to inn behind the pins. A difference at your source still reaches the gates, scaled by the short's share of the 200 ohm legs (cal_share of the function bench, in the results table). Count the rising edges of clk from the first one at which cal is high, which is edge 1:
 

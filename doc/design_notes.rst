@@ -279,7 +279,7 @@ DAC settling
 
    The redrawn DAC covers 2,373 um2, with 11.6 fF of wiring on its summing node and 0.85 fF on each port (0.1% apart). ``signoff run signoff/suklat_dac.toml`` at commit 5a8f368 (80 ns hold) read 0.10 to 0.28 LSB over the three corners at -20, 27 and 85 C, the worst at fast_hot, 85 C, slow range, 0 to 128, and DRC, LVS and the planted fault pass. In ``block_dac`` on the schematic the step from 127 to 128 without mismatch is 0.21 LSB at slow_cold, against about zero before, because bit 7's drain sags about 20 mV at full scale; the mismatch sigma of that step is about 2.4 LSB.
 
-   With the hold cut from 80 to 40 ns, two of the nine runs of ``signoff run signoff/suklat_dac.toml`` (slow_cold, 27 and 85 C, slow range) stopped with "timestep too small" exactly where five or eight bits switch at once (160 and 200 ns), so CI failed on that row. Ideal 50 ps sources on the switch gates were the cause, and 100 Newton iterations a step did not help. Each bit now comes through 2 kohm, about the output resistance of a small logic gate, and every run finishes. A largest step of 50 ps reads within 0.003 LSB of 20 ps at slow_cold in a third of the time (200 ps read 0.05 LSB high), so the bench now uses 50 ps. The whole configuration then read 0.09 to 0.27 LSB, the worst at fast_hot, 85 C, and its spec check took 101 s against 370 s.
+   With the hold cut from 80 to 40 ns, two of the nine runs of ``signoff run signoff/suklat_dac.toml`` (slow_cold, 27 and 85 C, slow range) stopped with "timestep too small" exactly where five or eight bits switch at once (160 and 200 ns), so CI failed on that row. 100 Newton iterations a step did not help. Each bit now comes through 2 kohm, about the output resistance of a small logic gate, in place of an ideal 50 ps source on the switch gates, and every run finishes. A largest step of 50 ps reads within 0.003 LSB of 20 ps at slow_cold in a third of the time (200 ps read 0.05 LSB high), so the bench now uses 50 ps. The whole configuration then read 0.09 to 0.27 LSB, the worst at fast_hot, 85 C, and its spec check took 101 s against 370 s.
 
 Clock switch inside the calibration
    A first version of the logic waited a fixed 16 edges between the two searches, so the receiver had to switch the clock between edges 86 and 98. A second cal pulse in that gap, or a reset there, would have left a receiver switching at the wrong time and the slow search at 500 MHz, with nothing to flag it (review, Q5). The slow search now also waits until both synchroniser stages have seen cal low, so you hold cal, switch the clock and then lower cal. The logic bench covers a short pulse with the switch at edges 86 and 98, cal held with the switch at edge 150 (the slow search then starts at edge 154), pulses of 1 to 40 cycles, a second pulse in the gap and a reset there: 2673 checks, no failure, no unknown output after reset and no transition after done.
@@ -303,7 +303,7 @@ CI time on the finished core
    The ``.ci/run`` of commit cb51ecd on the project's CI failed after 2271 s: two runs of the DAC's settling row stopped (see DAC settling above). On a clean clone here, the same commit spent 2289 s on the comparator's rows alone, beside other runs. The comparator's rows took about 17,700 CPU-seconds: the offset bench 6,690 (18 runs of about 370 s, of which 278 s is the calibration transient with its 186 clock edges and the two ramps), delay_slow 3,490, delay_fast 2,100, trim 2,070, the function bench 1,420 and the model 1,080. Of the offset bench's 39,700 steps, 30,400 are under 20 ps, around the clock edges, and only 4,200 are at the 200 ps largest step, so a larger step would not shorten it. ``make signoff`` now runs the four configurations side by side, and the DAC's bench takes 50 ps steps. ``.ci/run`` on a clean clone of commit a2dd51d with an empty HOME then took 1908 s (31.8 min, 236 min of CPU) and ended green with SIGNOFF PASS for all four configurations: 1799 s of the comparator's rows and 90 s for its planted faults. A second clean-clone run, of commit 3deab47 (the same circuits and benches; only the design notes and the way the Makefile filters its list of configurations changed), took 1790 s (29.8 min, 221 min of CPU; 1686 s of the comparator's rows), also green with four SIGNOFF PASS. The first is 1.8 min over the 30 minutes that CI aims at and the second just within them, against 1533 s for the last green run before the calibration at each range's own clock; the offset and function benches now run a calibration of 186 edges, and the model runs its memory and gain decks. No run timed these parts apart.
 
 Stretch rows on the finished circuit
-   In the ``signoff run`` of ``.ci/run`` on a clean clone at commit cb51ecd the kickback reads 31.1, 21.6 and 40.9 mV at typical, slow_cold and fast_hot, against 17.7 to 25.8 mV on the first drawing. The compact preamplifier's inputs carry 24 fF of wiring against 75 fF before, and that wiring had smoothed the kick at inp behind 200 ohm; no run put the wiring back to separate this from the other changes. The model's log10 P(delay > 1 ns) reads -12.5, -4.99 and -19.5, so metastability stays missed at slow_cold, where the latch's time constant is 67 ps and the integration 447 ps. Both are stretch rows and stay in ``signoff/pending``.
+   In the ``signoff run`` of ``.ci/run`` on a clean clone at commit cb51ecd the kickback reads 31.1, 21.6 and 40.9 mV at typical, slow_cold and fast_hot, against 17.7 to 25.8 mV on the first drawing. The compact preamplifier's inputs carry 24 fF of wiring against 75 fF before, which may have smoothed the kick at inp behind 200 ohm; no run put the wiring back to separate this from the other changes. The model's log10 P(delay > 1 ns) reads -12.5, -4.99 and -19.5, so metastability stays missed at slow_cold, where the latch's time constant is 67 ps and the integration 447 ps. Both are stretch rows and stay in ``signoff/pending``.
 
 Twenty samples
    ``make offset-20`` ran the offset bench on 20 samples at slow_cold and at fast_hot on the finished, extracted core (40 runs, 50 min on four cores). The fast residual reads 0.05 to 0.25 mV at both corners and the slow residual 0.05 to 0.45 mV at slow_cold and 0.05 to 0.15 mV at fast_hot. The raw offsets span -6.0 to 6.5 mV (fast) and -5.2 to 4.5 mV (slow), and the codes -41 to +38. The first six samples are the ones that CI runs, so these runs share six of their samples with the CI rows; on the landed circuit the 20 samples of a seed that no run of the project uses read up to 1.65 mV.

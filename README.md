@@ -50,7 +50,7 @@ Written by `scripts/results_table.py` from the `signoff run signoff/suklat.toml`
 | flow_slack_fast | routed logic | 0.124 | one run | one run | at least 0 ns | met |
 <!-- end of results -->
 
-The drawn blocks are also judged alone: `signoff/suklat_preamp.toml`, `signoff/suklat_latch.toml` and `signoff/suklat_dac.toml` pass DRC, LVS and their one row each (preamp_noise, latch_function, dac_settling) in the `signoff run` of each configuration at commit 5a8f368. The DAC settles to within 0.09 to 0.27 LSB of its final output 4 ns after the search's steps and the most significant carry (`signoff run signoff/suklat_dac.toml` at commit c479119, whose bench drives the bits through 2 kohm). `make pex` prints each drawn block's extracted wiring: each preamplifier output carries 12.7 fF and each input 24.4 fF, the DAC's summing node 11.6 fF, and each differential pair of nets (inp and inn, outp and outn, lp and ln, the DAC's ports) is equal within 0.4%. The blocks cover 630, 338 and 2,373 um2.
+The drawn blocks are also judged alone: `signoff/suklat_preamp.toml`, `signoff/suklat_latch.toml` and `signoff/suklat_dac.toml` pass DRC, LVS and their one row each (preamp_noise, latch_function, dac_settling) in the `signoff run` of each configuration at commit 5a8f368. The DAC settles to within 0.09 to 0.27 LSB of its final output 4 ns after the search's steps and the most significant carry (`signoff run signoff/suklat_dac.toml` at commit c479119 on the extracted DAC, whose bench drives the bits through 2 kohm). `make pex` prints each drawn block's extracted wiring: each preamplifier output carries 12.7 fF and each input 24.4 fF, the DAC's summing node 11.6 fF, and each differential pair of nets (inp and inn, outp and outn, lp and ln, the DAC's ports) is equal within 0.4%. The blocks cover 630, 338 and 2,373 um2.
 
 `doc/design_notes.rst` records the crossings, the 20-sample runs, the model's agreement and every design failure. After a run, every figure is in `build/signoff/suklat/report.json`.
 
