@@ -46,24 +46,27 @@ class Timeline:
     """Bench clock of changing period, with one input value per cycle.
 
     Each cycle opens with its reset phase; the rising edge starts at half
-    the period, and the input moves just after the falling edge.
+    the period, or after a given low time, and the input moves just after
+    the falling edge.
     """
 
     def __init__(self, start=0.0):
         self.cycles = []
+        self.lows = []
         self.time = start
 
-    def add(self, period, value, tag=None):
+    def add(self, period, value, tag=None, low=None):
         self.cycles.append((self.time, period, value, tag))
+        self.lows.append(period / 2 if low is None else low)
         self.time += period
 
     def rising_edges(self):
-        return [start + period / 2 + EDGE / 2 for start, period, _, _ in self.cycles]
+        return [start + low + EDGE / 2 for (start, _, _, _), low in zip(self.cycles, self.lows)]
 
     def clock_pwl(self, vdd):
         points = [(0.0, 0.0)]
-        for start, period, _, _ in self.cycles:
-            rise = start + period / 2
+        for (start, period, _, _), low in zip(self.cycles, self.lows):
+            rise = start + low
             points += [(rise, 0.0), (rise + EDGE, vdd), (start + period, vdd),
                        (start + period + EDGE, 0.0)]
         return pwl(points)
