@@ -13,7 +13,7 @@ RIREF iref 0 10meg
 VSLOW slow 0 {slowbit*vdd}
 VSLOWB slowb 0 {(1-slowbit)*vdd}
 VSIDE side 0 {sidebit*vdd}
-Xbias vdd 0 iref slow vtail vbn suklat_bias
+Xbias vdd 0 iref slow vtail vbn vbf suklat_bias
 
 * load each port as the preamplifier does
 * The preamplifier's rppd load with its series section and the range's bypass, and a sink of the
@@ -59,7 +59,7 @@ RD2 s2 d2 2k
 RD1 s1 d1 2k
 RD0 s0 d0 2k
 
-Xdac vdd 0 vbn side d7 d6 d5 d4 d3 d2 d1 d0 outp outn suklat_dac
+Xdac vdd 0 vbn vbf side d7 d6 d5 d4 d3 d2 d1 d0 outp outn suklat_dac
 
 .option method=gear reltol=1e-4
 .csparam holdc={hold}

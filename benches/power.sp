@@ -14,7 +14,7 @@ VDDB vddb 0 {vdd}
 IREFB 0 irefb 10u
 RIREFB irefb 0 10meg
 VSLOWB slowb 0 {slowbit*vdd}
-XBIASB vddb 0 irefb slowb vtailb vbnb suklat_bias
+XBIASB vddb 0 irefb slowb vtailb vbnb vbfb suklat_bias
 
 .option method=gear reltol=1e-4
 .csparam vddc={vdd}

@@ -1,6 +1,6 @@
 * Suklat bias
 
-.subckt suklat_bias vdd vss iref slow vtail vbn
+.subckt suklat_bias vdd vss iref slow vtail vbn vbf
 
 * set the DAC unit currents
 * Each is the current of one diode finger, which the DAC units at 0.2 V drain follow within 1%
@@ -68,10 +68,11 @@ Xcap_tail vtail vss cap_cmim w=44.7u l=44.7u
 * The DAC's own unit finger (0.3u/1u), always on in both ranges. 100 fingers at 30 uA settle
 * vbn within 6 ns and 75 at 7.5 uA within 24 ns. Each diode is cascoded by the same fingers
 * with its gate one resistor drop (0.22 V) above vbn, which holds the diode's drain near the
-* units' 0.2 V. A plain diode at Vds = Vgs left the units 11% low at slow_cold.
-Xres_fast fast_top vbn_fast vss rppd w=0.5u l=14u b=0
-XMdiode_fast_cas vbn_fast fast_top fast_drain vss sg13_lv_nmos w=30u l=1u ng=100 as=5.79p ad=5.7p ps=69.2u pd=68u
-XMdiode_fast fast_drain vbn_fast vss vss sg13_lv_nmos w=30u l=1u ng=100 as=5.79p ad=5.7p ps=69.2u pd=68u
+* units' 0.2 V. A plain diode at Vds = Vgs left the units 11% low at slow_cold. The fast
+* diode's gate also leaves the block as vbf for the DAC's cascode bias, in both ranges.
+Xres_fast fast_top vbf vss rppd w=0.5u l=14u b=0
+XMdiode_fast_cas vbf fast_top fast_drain vss sg13_lv_nmos w=30u l=1u ng=100 as=5.79p ad=5.7p ps=69.2u pd=68u
+XMdiode_fast fast_drain vbf vss vss sg13_lv_nmos w=30u l=1u ng=100 as=5.79p ad=5.7p ps=69.2u pd=68u
 Xres_slow slow_top vbn_slow vss rppd w=0.5u l=60u b=0
 XMdiode_slow_cas vbn_slow slow_top slow_drain vss sg13_lv_nmos w=22.5u l=1u ng=75 as=4.32p ad=4.32p ps=51.6u pd=51.6u
 XMdiode_slow slow_drain vbn_slow vss vss sg13_lv_nmos w=22.5u l=1u ng=75 as=4.32p ad=4.32p ps=51.6u pd=51.6u
@@ -84,7 +85,7 @@ XMslowb_p slowb slow vdd vdd sg13_lv_pmos w=2u l=0.13u ng=1 as=0.68p ad=0.68p ps
 * select the DAC bias
 * nMOS only, because at slow_cold vbn is 0.4 V and a pMOS would have barely 0.4 V of drive.
 * 4u took 6.1 ns to settle into the fast range there; 16u keeps the switch under 400 ohm.
-XMsel_fast vbn slowb vbn_fast vss sg13_lv_nmos w=16u l=0.13u ng=8 as=3.64p ad=3.04p ps=23.64u pd=19.04u
+XMsel_fast vbn slowb vbf vss sg13_lv_nmos w=16u l=0.13u ng=8 as=3.64p ad=3.04p ps=23.64u pd=19.04u
 XMsel_slow vbn slow vbn_slow vss sg13_lv_nmos w=16u l=0.13u ng=8 as=3.64p ad=3.04p ps=23.64u pd=19.04u
 
 * wire loads, estimated until drawn
@@ -99,7 +100,7 @@ Cw_slow_mid slow_mid vss 2f
 Cw_tail_mid tail_mid vss 2f
 Cw_fast_top fast_top vss 4f
 Cw_slow_top slow_top vss 4f
-Cw_vbn_fast vbn_fast vss 10f
+Cw_vbf vbf vss 10f
 Cw_vbn_slow vbn_slow vss 8f
 Cw_fast_drain fast_drain vss 4f
 Cw_slow_drain slow_drain vss 3f

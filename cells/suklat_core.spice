@@ -2,9 +2,9 @@
 
 .subckt suklat_core vdd vss inp inn clk iref q qb short slow_a side d7 d6 d5 d4 d3 d2 d1 d0
 
-XBIAS vdd vss iref slow_a vtail vbn suklat_bias
+XBIAS vdd vss iref slow_a vtail vbn vbf suklat_bias
 XPRE vdd vss inp inn short eq outp outn vtail slow_a suklat_preamp
-XDAC vdd vss vbn side d7 d6 d5 d4 d3 d2 d1 d0 outp outn suklat_dac
+XDAC vdd vss vbn vbf side d7 d6 d5 d4 d3 d2 d1 d0 outp outn suklat_dac
 XLATCH vdd vss clk outp outn lp ln suklat_latch
 XSR vdd vss lp ln q qb eq suklat_srlatch
 
@@ -16,5 +16,6 @@ Cw_ln ln vss 3f
 Cw_eq eq vss 4f
 Cw_vtail vtail vss 5f
 Cw_vbn vbn vss 10f
+Cw_vbf vbf vss 10f
 
 .ends suklat_core

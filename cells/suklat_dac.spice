@@ -1,5 +1,5 @@
 * Suklat trim DAC
-.subckt suklat_dac vdd vss vbn side d7 d6 d5 d4 d3 d2 d1 d0 outp outn
+.subckt suklat_dac vdd vss vbn vbf side d7 d6 d5 d4 d3 d2 d1 d0 outp outn
 
 * weighted unit sources
 * Every finger is the 0.3u/1u unit of the bias block's diode, so bit k mirrors 2^k units;
@@ -12,6 +12,10 @@ Xunit3 tail3 vbn vss vss sg13_lv_nmos w=2.4u l=1u ng=8 as=0.546p ad=0.456p ps=6.
 Xunit2 tail2 vbn vss vss sg13_lv_nmos w=1.2u l=1u ng=4 as=0.318p ad=0.228p ps=3.92u pd=2.72u
 Xunit1 tail1 vbn vss vss sg13_lv_nmos w=0.6u l=1u ng=2 as=0.204p ad=0.114p ps=2.56u pd=1.36u
 Xunit0 tail0 vbn vss vss sg13_lv_nmos w=0.3u l=1u ng=1 as=0.102p ad=0.102p ps=1.28u pd=1.28u
+
+* fill the unit array's spare pair
+* Drain and source sit on vss, but the row's gate strap puts its gate on vbn, so it stays a device.
+Xspare vss vbn vss vss sg13_lv_nmos w=0.6u l=1u ng=2 as=0.204p ad=0.114p ps=2.56u pd=1.36u
 
 * hold the unit drains
 * One cascode a bit, 156 nm a unit at 0.3 um (bits 1 and 0 at the 0.3u floor, bit 0 longer), holds
@@ -171,13 +175,17 @@ Xcascn outn vcn srcn vss sg13_lv_nmos w=8u l=0.3u ng=2 as=2.72p ad=1.52p ps=17.3
 Xcascd vdd vcn dump vss sg13_lv_nmos w=8u l=0.3u ng=2 as=2.72p ad=1.52p ps=17.36u pd=8.76u
 
 * bias the cascode gates
-* 2 units from vbn, mirrored by long pMOS (2 um for matching), feed two stacks of seven short nMOS,
+* 2 units from vbf, mirrored by long pMOS (2 um for matching), feed two stacks of seven short nMOS,
 * each with one gate, whose halo-raised threshold sets the level above a cascode's gate-source voltage.
 * vcb takes 2 units into 0.3u devices, which puts the tails near 0.21 V. vcn takes 12 units into 0.35u
 * devices, 0.19 to 0.23 V higher, so that the steer nodes sit well above the bit cascodes' knee up to
 * half scale: with 8 units the tails followed the dump node and kicked vbn, which left 0.4 LSB
-* 4 ns after the first step at fast_hot. The bias takes 16 units, 6.3% of full scale.
-Xbref pgate vbn vss vss sg13_lv_nmos w=0.6u l=1u ng=2 as=0.204p ad=0.114p ps=2.56u pd=1.36u
+* 4 ns after the first step at fast_hot. The bias takes 16 fast units (6.5 uA at typical).
+* vbf is the fast range's unit gate, which the bias block holds in both ranges, so vcb and vcn stay
+* put at a range change. Fed from vbn, they had to move 0.1 V through their decaps on sub-uA
+* currents, and 1 mV decisions after a change into the fast range failed for up to ten cycles.
+* The slow range's tails and summing node sit 70 to 110 mV higher for it.
+Xbref pgate vbf vss vss sg13_lv_nmos w=0.6u l=1u ng=2 as=0.204p ad=0.114p ps=2.56u pd=1.36u
 Xbdiode pgate pgate vdd vdd sg13_lv_pmos w=1u l=2u ng=2 as=0.34p ad=0.19p ps=3.36u pd=1.76u
 Xbhold vcb pgate vdd vdd sg13_lv_pmos w=1u l=2u ng=2 as=0.34p ad=0.19p ps=3.36u pd=1.76u
 Xbmirror vcn pgate vdd vdd sg13_lv_pmos w=6u l=2u ng=12 as=1.29p ad=1.14p ps=12.16u pd=10.56u

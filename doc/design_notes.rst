@@ -307,3 +307,8 @@ Stretch rows on the finished circuit
 
 Twenty samples
    ``make offset-20`` ran the offset bench on 20 samples at slow_cold and at fast_hot on the finished, extracted core (40 runs, 50 min on four cores). The fast residual reads 0.05 to 0.25 mV at both corners and the slow residual 0.05 to 0.45 mV at slow_cold and 0.05 to 0.15 mV at fast_hot. The raw offsets span -6.0 to 6.5 mV (fast) and -5.2 to 4.5 mV (slow), and the codes -41 to +38. The first six samples are the ones that CI runs, so these runs share six of their samples with the CI rows; on the landed circuit the 20 samples of a seed that no run of the project uses read up to 1.65 mV.
+
+Cascode biases at a range change
+   With stored codes that trim 30 mV, 1 mV decisions after a slow-to-fast change were right only from cycle 11 at fast_hot (cycle 12 with the codes on opposite sides), from cycles 7 and 8 at typical and from 5 and 6 at slow_cold, against the four cycles that the specification allows (``range_change_1mv`` on the extracted core at commit a4f30a0, 8, 4 and 2 wrong decisions). Every fast-to-slow change was valid from cycle 4. vcb and vcn, the DAC's cascode gates, were fed from 2 and 12 units mirrored from vbn and held by about 0.45 pF each, so when the unit current tripled they had to move 90 to 160 mV on sub-microamp currents, with a time constant near 100 ns. The unit drains, the summing node and the dump followed them down, and the units, whose output resistance is low, gave a few percent less current. The range_change row, which judges 2.5 mV on cycles 4 and 5 with codes for 20 mV, and the DAC settling bench, which steps codes within one range, did not see it.
+
+   The DAC's cascode bias reference now takes its gate from vbf, the fast range's diode in the bias block, which stays on in both ranges, so vcb and vcn do not move at a range change. The first attempt met the row: 0 wrong decisions at the three corners, every decision right from cycle 1 to 3 (``signoff sim signoff/suklat.toml range_change`` on the extracted core). The reference left its place in the unit array, which now holds a spare pair, and is drawn beside the bias stacks. The slow range pays for it: power_slow rises from 0.2315 to 0.2382 mW (power bench, extracted core, typical), and its cascode nodes sit 70 to 140 mV higher. At full code the output's compliance point, where the port current has fallen by 1%, rises from 273 to 333 mV at ss, 1.08 V, -20 C and from 323 to 385 mV at 85 C, against an output near 0.71 V (``block_dac`` on the schematic). The slow full scale grows by about 5%, and trim_range_slow reads 40.4 mV at worst (fast_hot, -20 C) against 37.9 mV. dac_settling reads 0.07 to 0.21 LSB at slow_cold and fast_hot at -20 and 85 C on the extracted DAC (``signoff sim signoff/suklat_dac.toml dac_settle``).

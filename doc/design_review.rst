@@ -1,7 +1,7 @@
 Design review
 =============
 
-The plan was reviewed before design work by reading and hand calculation, and a second review of the plan added cases C1 to C4. The landed circuit was then reviewed by simulation (L1 to L7). The changes that followed, to the latch's clocking, the output latch, the trim DAC and the tail's bias, were reviewed three times before they were built (S1 to S19): each time the plan and the specification went to a reviewer who had no part in the plan and who worked concrete cases through it, mostly by simulation of a rough prototype. The drawn core was then reviewed by simulation (M1 to M8, with P4 from a reading of the next plan), and the changes that followed, to the output latch and to the calibration of each range at its own clock, were reviewed in the same way before they were kept (Q1 to Q7). Each row names the test or run in this project that covers the case, or says that it is still open. A run named here is a ``signoff sim`` run of the schematic unless the row says otherwise. Open rows are listed in ``signoff/pending``.
+The plan was reviewed before design work by reading and hand calculation, and a second review of the plan added cases C1 to C4. The landed circuit was then reviewed by simulation (L1 to L7). The changes that followed, to the latch's clocking, the output latch, the trim DAC and the tail's bias, were reviewed three times before they were built (S1 to S19): each time the plan and the specification went to a reviewer who had no part in the plan and who worked concrete cases through it, mostly by simulation of a rough prototype. The drawn core was then reviewed by simulation (M1 to M8, with P4 from a reading of the next plan), and the changes that followed, to the output latch and to the calibration of each range at its own clock, were reviewed in the same way before they were kept (Q1 to Q7), as was the DAC's cascode bias reference taken from the fast range's unit gate (V1 to V4). Each row names the test or run in this project that covers the case, or says that it is still open. A run named here is a ``signoff sim`` run of the schematic unless the row says otherwise. Open rows are listed in ``signoff/pending``.
 
 Plan
 ----
@@ -351,3 +351,38 @@ The changed plan (output latch, calibration of each range at its own clock with 
      - minor
      - The precharge stays 2u.
      - ``block_latch``; ``kickback`` (stretch).
+
+Cascode bias reference
+----------------------
+
+The DAC's cascode gates vcb and vcn were fed from vbn, so they had to move at each range change, and 1 mV decisions after a change into the fast range failed for up to ten cycles. The plan to feed them from vbf, the fast range's unit gate, which the bias block holds in both ranges, went to one reviewer who had no part in it and who simulated the schematic with and without the change.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 34 10 26 24
+
+   * - id
+     - failing case
+     - severity
+     - fix
+     - test or run
+   * - V1
+     - In the slow range at full code the cascode nodes rise 73 to 142 mV, not the 40 to 50 mV of the plan, and the output cascode's margin near the full-code threshold falls from 252 to 120 mV at ss, 1.08 V, 85 C.
+     - minor
+     - Kept, because no row fails there (delay_slow 0.601 against 0.595 ns, slow-range memory 0.012 mV). ``block_dac`` quotes the slow range's compliance at full code with vbf at the fast level.
+     - ``delay_slow`` and ``memory`` at slow_cold and 85 C; ``block_dac``; ``make crossings``.
+   * - V2
+     - The slow range's power grows by 6.7 uW, not 4.2 uW: the reference's drain sits at pgate, so each unit draws 0.41 uA, and the slow full scale is 5% larger.
+     - minor
+     - The budget is restated at 6.7 uW.
+     - ``power_slow``.
+   * - V3
+     - The reference's old place in the unit array keeps its gate on the row's vbn strap, so it is no shorted dummy, and LVS finds a device that the schematic lacks.
+     - moderate
+     - The schematic holds the spare pair (Xspare). The reference is drawn inside the DAC beside the stacks, and the planted layout fault's patch follows the new file.
+     - ``signoff run signoff/suklat_dac.toml``: LVS and the fault dac_unit_on_wrong_bit.
+   * - V4
+     - The new row costs about 20 CPU minutes over the three corners, on top of a CI time already past its aim.
+     - minor
+     - The threshold bisections take 7 and 8 steps in place of 10, which still resolve 23 and 39 uV.
+     - The timed ``.ci/run``, recorded in the design notes.

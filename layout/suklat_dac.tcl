@@ -7,13 +7,13 @@ set dac_row_pitch 1.32
 # Interleave the bits about the array's centre, by column and in the two mixed columns by row
 set dac_columns {tail7 tail6 tail7 tail5 tail7 tail6 tail7 mixed mixed tail7 tail6 tail7 tail5 tail7 tail6 tail7}
 set dac_mixed_left {tail4 tail3 tail4 tail2 tail1 tail4 tail3 tail4}
-set dac_mixed_right {tail4 tail3 tail4 pgate tail2 tail4 tail3 tail4}
+set dac_mixed_right {tail4 tail3 tail4 spare tail2 tail4 tail3 tail4}
 
 # Take bit 0 from the top row's left end
 set dac_corner_tail tail0
 
 # Place the mixed columns' tracks
-set dac_tracks {tail1 -3.45 tail3 -2.41 tail4 0 tail2 2.41 pgate 3.45}
+set dac_tracks {tail1 -3.45 tail3 -2.41 tail4 0 tail2 2.41}
 
 # Stack the tail buses above the array
 set dac_buses {tail7 13.0 tail6 13.52 tail5 14.04 tail4 14.56 tail3 15.08 tail2 15.6 tail1 16.12 tail0 16.64}
@@ -39,6 +39,8 @@ set dac_pmos_y -2.2
 set dac_bias_vdd -3.15
 set dac_vcn_bus -4.0
 set dac_vcb_bus -4.55
+set dac_bref_x -21.0
+set dac_bref_y -7.5
 
 # Run the bias, supply and dump lines up the edges on Metal4
 set dac_edge_vcb -27.0
@@ -161,6 +163,12 @@ proc dac_array {} {
     for {set r 0} {$r < 8} {incr r} {
         set y [expr {($r + 1) * $dac_row_pitch}]
         foreach net [list [lindex $dac_mixed_left $r] [lindex $dac_mixed_right $r]] x {-1.38 1.38} lift {0 0.52} {
+            # Tie the spare pair's drain to its sources
+            if {$net eq "spare"} {
+                suklat_rect metal2 [expr {$x - 0.15}] [expr {$y - 0.35}] [expr {$x + 0.15}] [expr {$y + 0.15}]
+                suklat_rect metal1 [expr {$x - 0.13}] [expr {$y - 0.6}] [expr {$x + 0.13}] [expr {$y - 0.2}]
+                continue
+            }
             set track [dict get $dac_tracks $net]
             set jog [expr {$y - 0.05 + $lift}]
             suklat_rect metal2 [expr {$x - 0.15}] [expr {$y - 0.35}] [expr {$x + 0.15}] [expr {max($jog + 0.15, $y + 0.15)}]
@@ -171,16 +179,12 @@ proc dac_array {} {
         }
     }
 
-    # Run the tracks: the tails up to their buses, pgate down to the pMOS diode
+    # Run the tracks up to their buses
     foreach {net x} $dac_tracks {
         set levels [lsort -real [dict get $reach $net]]
-        if {$net eq "pgate"} {
-            suklat_vwire metal2 $x -1.73 [lindex $levels end]
-        } else {
-            set top [dict get $dac_buses $net]
-            suklat_vwire metal2 $x [lindex $levels 0] $top
-            suklat_via via2 metal2 metal3 $x $top
-        }
+        set top [dict get $dac_buses $net]
+        suklat_vwire metal2 $x [lindex $levels 0] $top
+        suklat_via via2 metal2 metal3 $x $top
     }
 
     # Run the bleed columns up to their cascodes, and bit 0 to its bus
@@ -410,14 +414,14 @@ proc dac_flank {side} {
     suklat_rect metal3 [expr {$s * $dac_edge_vcn - 0.15}] 29.87 [expr {$s * $dac_edge_vcn + 0.15}] 30.37
 }
 
-# Draw the bias: pMOS mirror strip, both stacks, both decaps and the dump cascode
+# Draw the bias: pMOS mirror strip, reference, both stacks, both decaps and the dump cascode
 proc dac_bias {} {
     global dac_pmos_y dac_bias_vdd dac_vcn_bus dac_vcb_bus dac_edge_vcn dac_edge_vcb dac_edge_vdd dac_edge_dump
+    global dac_bref_x dac_bref_y
 
     # Draw one pMOS strip: drains vcn vcn vcn pgate vcb vcn vcn vcn between vdd sources, every gate on pgate
     dac_mos pmirror sg13_lv_pmos 0 $dac_pmos_y 0.5 2 16 topc 1 botc 0
     suklat_rect metal1 -19.0 [expr {$dac_pmos_y + 0.39}] 19.0 [expr {$dac_pmos_y + 0.55}]
-    suklat_via via1 metal1 metal2 3.45 [expr {$dac_pmos_y + 0.47}]
     suklat_rect nwell -19.6 -3.75 19.6 -1.3
     dac_ntap -19.2 [expr {$dac_bias_vdd - 0.15}] 19.2 [expr {$dac_bias_vdd + 0.15}]
     set drains {1 vcn 3 vcn 5 vcn 7 pgate 9 vcb 11 vcn 13 vcn 15 vcn}
@@ -495,6 +499,27 @@ proc dac_bias {} {
     }
     suklat_via via3 metal3 metal4 $dac_edge_vcb $dac_vcb_bus
 
+    # Place the bias reference, two unit fingers on vbf, sources down to the vss bar
+    set x $dac_bref_x
+    set y $dac_bref_y
+    dac_mos bref sg13_lv_nmos $x $y 0.3 1 2 topc 1 botc 0 conn_gates 1
+    foreach side {-1 1} {
+        set cx [expr {$x + $side * 1.38}]
+        suklat_rect metal1 [expr {$cx - 0.13}] -10.8 [expr {$cx + 0.13}] [expr {$y + 0.08}]
+    }
+
+    # Take its drain up to the pMOS diode's gate strap
+    suklat_rect metal1 [expr {$x - 0.16}] [expr {$y - 0.2}] [expr {$x + 0.16}] [expr {$y + 0.1}]
+    suklat_via via1 metal1 metal2 $x [expr {$y - 0.05}]
+    suklat_vwire metal2 $x [expr {$y - 0.05}] [expr {$dac_pmos_y + 0.47}]
+    suklat_hwire metal2 $x -17.9 [expr {$dac_pmos_y + 0.47}]
+    suklat_via via1 metal1 metal2 -17.9 [expr {$dac_pmos_y + 0.47}]
+
+    # Strap its gates out to the vbf pin
+    suklat_rect metal1 [expr {$x - 2.15}] [expr {$y + 0.29}] [expr {$x + 1.0}] [expr {$y + 0.45}]
+    suklat_via via1 metal1 metal2 [expr {$x - 2.0}] [expr {$y + 0.37}]
+    suklat_rect metal2 [expr {$x - 2.15}] [expr {$y + 0.22}] [expr {$x - 1.85}] [expr {$y + 0.72}]
+
     # Tie the substrate along the bottom under the vss bar
     dac_ptap -25.95 -11.1 25.95 -10.6
 }
@@ -502,7 +527,7 @@ proc dac_bias {} {
 proc draw_suklat_dac {} {
     global dac_buses dac_tracks dac_columns dac_slices dac_slice_pitch dac_row_a_top dac_sum_y dac_dump_y
     global dac_vss_rail dac_vdd_rail dac_edge_vcn dac_edge_vcb dac_edge_vdd dac_edge_dump dac_vcn_bus
-    global dac_vcb_bus dac_bias_vdd dac_row_pitch dac_p_bottom dac_corner_tail
+    global dac_vcb_bus dac_bias_vdd dac_row_pitch dac_p_bottom dac_corner_tail dac_bref_x dac_bref_y
     set ::dac_count 0
     suklat_begin suklat_dac_drawing
     dac_array
@@ -594,6 +619,7 @@ proc draw_suklat_dac {} {
 
     # Label the ports in subcircuit order
     set ports [list vdd metal1 0 $dac_vdd_rail vss metal1 0 -10.85 vbn metal2 -25.0 6.0 \
+        vbf metal2 [expr {$dac_bref_x - 2.0}] [expr {$dac_bref_y + 0.37}] \
         side metal2 [dict get $inputs side] [expr {$dac_vdd_rail + 0.7}]]
     foreach bit {7 6 5 4 3 2 1 0} {
         lappend ports d$bit metal2 [dict get $inputs d$bit] [expr {$dac_vdd_rail + 0.7}]

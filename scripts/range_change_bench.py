@@ -22,10 +22,12 @@ SWITCH_LOW = 4.5e-9
 PIN_DELAY = 0.5e-9
 # code search and threshold bisection, each trial reading its last evaluation after the
 # operating point (the first lies up to 1 mV off at full code)
+# The search leaves side 0 within about 0.5 mV under TARGET, so its window is narrower than that of
+# side 1, which also carries twice the comparator's own offset; each resolves under 0.05 mV.
 CODE_EVALUATIONS = 2
 THRESHOLD_EVALUATIONS = 3
-WINDOW = 5e-3
-BISECTIONS = 10
+WINDOWS = {0: (TARGET - 1.5e-3, TARGET + 1.5e-3), 1: (-TARGET - 5e-3, -TARGET + 5e-3)}
+BISECTIONS = {0: 7, 1: 8}
 # stored codes as (fast side, slow side), each magnitude the one that trims TARGET on side 0
 CASES = {"same": (0, 0), "opposite": (1, 0)}
 CONTROL_PINS = ["short", "slow_a", "side"] + deck.CODE_PINS
@@ -87,14 +89,14 @@ echo "code_{name} = $&mag"
 alterparam mag = $&mag
 """
     for side in sides:
-        centre = TARGET if side == 0 else -TARGET
+        low, high = WINDOWS[side]
         text += f"""
 * bisect the threshold of side {side}
 alterparam sidebit = {side}
-let lo = {centre - WINDOW}
-let hi = {centre + WINDOW}
+let lo = {low}
+let hi = {high}
 let n = 0
-while n < {BISECTIONS}
+while n < {BISECTIONS[side]}
   let mid = (lo + hi)/2
   alterparam vtest = $&mid
   reset
@@ -128,12 +130,18 @@ echo "threshold_{name}_{side} = $&vth"
         key = f"threshold_{name}_{side}"
         if key not in found:
             raise deck.BenchError(f"the {name} bisection of side {side} printed no threshold")
-        centre = TARGET if side == 0 else -TARGET
-        if abs(found[key] - centre) > WINDOW * (1 - 2.0 ** (1 - BISECTIONS)):
-            raise deck.BenchError(f"the {name} threshold of side {side}, {found[key] * 1e3:.2f} mV, "
-                                  "ends at the window's edge")
-        thresholds[side] = found[key]
+        thresholds[side] = inside_window(found[key], side)
     return code, thresholds
+
+
+def inside_window(threshold, side):
+    """The bisected threshold, or an error where it ends at its window's edge."""
+    low, high = WINDOWS[side]
+    margin = (high - low) * 2.0 ** -BISECTIONS[side]
+    if not low + margin < threshold < high - margin:
+        raise deck.BenchError(f"the threshold of side {side}, {threshold * 1e3:.2f} mV, "
+                              "ends at the window's edge")
+    return threshold
 
 
 def build_timeline(thresholds):

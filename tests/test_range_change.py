@@ -114,3 +114,14 @@ def test_judge_missing_cycles_fail():
     cut = data["time"] < line.cycles[-3][0]
     with pytest.raises(MeasureError):
         bench.judge(line, {name: values[cut] for name, values in data.items()}, VDD)
+
+
+def test_threshold_at_the_window_edge_fails():
+    low, high = bench.WINDOWS[1]
+    last = (high - low) * 2.0 ** -(bench.BISECTIONS[1] + 1)
+    assert bench.inside_window(-30.4e-3, 1) == -30.4e-3
+    for edge in (low + last, high - last):
+        with pytest.raises(bench.deck.BenchError):
+            bench.inside_window(edge, 1)
+    with pytest.raises(bench.deck.BenchError):
+        bench.inside_window(-30.4e-3, 0)

@@ -9,7 +9,7 @@ IREF 0 iref 10u
 RREF iref 0 10meg
 VSLOW slow 0 pwl(0 0 100n {vdd} 2u {vdd} {2u+edge} 0 2.5u 0 {2.5u+edge} {vdd})
 
-XBIAS vdd 0 iref slow vtail vbn suklat_bias
+XBIAS vdd 0 iref slow vtail vbn vbf suklat_bias
 
 * load vtail with the preamp tail
 * The drain steps by 0.15 V at 3.1 us and back 1 ns later, as in an input overload.
@@ -28,13 +28,14 @@ Etwin vtwin 0 vheld 0 1
 VTWIN twin 0 pwl(0 0.3 3.1u 0.3 {3.1u+edge} 0.45 3.101u 0.45 {3.101u+edge} 0.3)
 XTWIN twin vtwin 0 0 sg13_lv_nmos w=32u l=0.4u ng=16 as=6.68p ad=6.08p ps=42.68u pd=38.08u
 
-* load vbn with the 255 DAC units and the DAC's own four
+* load vbn with the 255 DAC units and the DAC's 17 bleed units, and vbf with its bias reference
 VDU du 0 0.2
 XUNITS du vbn 0 0 sg13_lv_nmos w=76.5u l=1u ng=255 as=14.58p ad=14.58p ps=174u pd=174u
 VDB db 0 0.2
-XDACBIAS db vbn 0 0 sg13_lv_nmos w=1.2u l=1u ng=4 as=0.318p ad=0.228p ps=3.92u pd=2.72u
+XDACBLEED db vbn 0 0 sg13_lv_nmos w=5.1u l=1u ng=17 as=1.05p ad=0.96p ps=12.3u pd=11.1u
+XDACREF db vbf 0 0 sg13_lv_nmos w=0.6u l=1u ng=2 as=0.204p ad=0.114p ps=2.56u pd=1.36u
 
-.save v(vtail) v(vbn) v(vheld) i(VDD) i(VTD) i(VTWIN) i(VDU)
+.save v(vtail) v(vbn) v(vbf) v(vheld) i(VDD) i(VTD) i(VTWIN) i(VDU)
 .tran 10p 3.3u 0 20p
 .control
 set num_threads=1
@@ -71,6 +72,16 @@ meas tran vtail_range_max max v(vtail) from=2u to=3u
 meas tran vtail_range_min min v(vtail) from=2u to=3u
 let range_vtail_mv = (vtail_range_max - vtail_range_min)*1e3
 print range_vtail_mv
+
+* hold vbf through both range changes
+meas tran vbf_range_max max v(vbf) from=2u to=3u
+meas tran vbf_range_min min v(vbf) from=2u to=3u
+meas tran vbf_before avg v(vbf) from=1.9u to=2u
+let range_vbf_mv = (vbf_range_max - vbf_range_min)*1e3
+let vbf_dev = abs(v(vbf)/vbf_before - 1)
+meas tran vbf_settled when vbf_dev=0.002 fall=last from=2u to=2.5u
+let vbf_settle_ns = (vbf_settled - 2u)*1e9
+print range_vbf_mv vbf_settle_ns
 
 * kick the tail's drain
 meas tran vtail_held find v(vheld) at=3.099u

@@ -18,6 +18,11 @@ Xdiode vbn vbn 0 0 sg13_lv_nmos w=22.5u l=1u ng=75 as=4.32p ad=4.32p ps=51.6u pd
 Ibias supply vbn {75*iuf}
 Rbias vbn 0 10meg
 
+* cascode bias reference at the fast unit current in both ranges
+Xdiode_fast vbf vbf 0 0 sg13_lv_nmos w=22.5u l=1u ng=75 as=4.32p ad=4.32p ps=51.6u pd=51.6u
+Ibias_fast supply vbf {75*iuf}
+Rbias_fast vbf 0 10meg
+
 * preamplifier loads
 Rp top outp 2.08k
 Rn top outn 2.08k
@@ -48,7 +53,7 @@ Vd0 d0 0 0
 .csparam iufc={iuf}
 .csparam iusc={ius}
 
-Xdac vdd 0 vbn side d7 d6 d5 d4 d3 d2 d1 d0 portp portn suklat_dac
+Xdac vdd 0 vbn vbf side d7 d6 d5 d4 d3 d2 d1 d0 portp portn suklat_dac
 
 .control
 set num_threads=1
