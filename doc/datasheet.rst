@@ -26,7 +26,7 @@ Ports
      - 10 uA reference current into a diode-connected device
    * - slow
      - in
-     - range select: 0 fast, 1 slow
+     - range select: 0 fast, 1 slow; change it while clk is low (see Operation)
    * - cal
      - in
      - a rising edge starts one calibration of both ranges; hold it high until clk runs at 125 MHz (see Calibration)
@@ -46,7 +46,7 @@ Ports
 Operation
 ---------
 
-Clock high evaluates and clock low resets. The latch's tail is switched by the clock pin itself, so evaluation starts at your clock edge; drive clk with an edge of 50 ps or faster. q and qb reach full swing within 0.7 ns of the rising edge and hold until the next decision, so you can sample them on the falling edge of clk. The fast range (slow = 0) runs the preamplifier with a tail of about 280 uA. The slow range (slow = 1) degenerates the same tail to about 57 uA (both from the preamplifier bench on the schematic at typical). Both ranges keep their bias on, so a range change needs no new calibration: the logic loads that range's stored code at once, and decisions are valid from the fourth cycle of the new range.
+Clock high evaluates and clock low resets. The latch's tail is switched by the clock pin itself, so evaluation starts at your clock edge; drive clk with an edge of 50 ps or faster. q and qb reach full swing within 0.7 ns of the rising edge and hold until the next decision, so you can sample them on the falling edge of clk. The fast range (slow = 0) runs the preamplifier with a tail of about 280 uA. The slow range (slow = 1) degenerates the same tail to about 57 uA (both from the preamplifier bench on the schematic at typical). Both ranges keep their bias on, so a range change needs no new calibration: the logic loads that range's stored code at once. The DAC's cascode gates are biased from the fast range's unit current in both ranges, so they do not move at a range change. Change slow while clk is low, 4 ns before the first edge of the 500 MHz clock when you enter the fast range, or early in the first 4 ns low phase of the 125 MHz clock when you enter the slow range. Decisions 1 mV beyond the trimmed threshold are then valid from the fourth cycle of the new range. The row range_change_1mv in the results shows this with stored codes that each correct 30 mV, on the same side and on opposite sides.
 
 Calibration
 -----------

@@ -14,8 +14,12 @@ SOURCE = {"model": "model", "logic": "RTL", "flow": "routed logic"}
 
 
 def limits():
-    with open(os.path.join(ROOT, "signoff", "suklat.limits.toml"), "rb") as handle:
-        return tomllib.load(handle)["spec"]
+    """The locked rows of the specification, then the configuration's own."""
+    rows = []
+    for name in ("suklat.limits.toml", "suklat.toml"):
+        with open(os.path.join(ROOT, "signoff", name), "rb") as handle:
+            rows += tomllib.load(handle).get("spec", [])
+    return rows
 
 
 def read_values(path):

@@ -1,6 +1,6 @@
 # Suklat
 
-Suklat is an offset-trimmed sense-amplifier comparator for the baseband ADC of a 2.4 GHz receiver, on IHP SG13G2 with sg13_lv devices. A resistor-loaded nMOS preamplifier drives a StrongARM latch clocked straight from the clock pin, and a NAND SR latch, driven through one inverter on each of the latch's outputs so that its stored state does not load them, holds the decision for the whole cycle. An 8-bit binary-weighted current DAC of nMOS unit sinks, behind two identical cascodes, draws its current from one preamplifier output and so cancels the input offset. A successive-approximation trim logic in SystemVerilog finds one code per range, each at that range's own clock, when calibrate is raised, and then stops its own clock. The fast range runs at 500 MS/s; the slow range runs at 125 MS/s with the preamplifier's tail degenerated to about a fifth of its current.
+Suklat is an offset-trimmed sense-amplifier comparator for the baseband ADC of a 2.4 GHz receiver, on IHP SG13G2 with sg13_lv devices. A resistor-loaded nMOS preamplifier drives a StrongARM latch clocked straight from the clock pin, and a NAND SR latch, driven through one inverter on each of the latch's outputs so that its stored state does not load them, holds the decision for the whole cycle. An 8-bit binary-weighted current DAC of nMOS unit sinks, behind two identical cascodes, draws its current from one preamplifier output and so cancels the input offset. Its unit gate vbn follows the range, while its cascode gates are biased from vbf, the fast range's unit gate, which stays on in both ranges, so they do not move when the range changes. A successive-approximation trim logic in SystemVerilog finds one code per range, each at that range's own clock, when calibrate is raised, and then stops its own clock. The fast range runs at 500 MS/s; the slow range runs at 125 MS/s with the preamplifier's tail degenerated to about a fifth of its current.
 
 ```
  inp --+--------------+
@@ -9,7 +9,7 @@ Suklat is an offset-trimmed sense-amplifier comparator for the baseband ADC of a
                               \--outn--[         ]--ln--[inv]--[       ]--qb
                  eq (decided) <--------------------------------------------+
  iref --> [bias: cascode mirrors] --vtail (3 pF)--> preamp tail, degenerated when slow_a
- slow_a ->[both ranges always on] --vbn--> [trim DAC, 8 bit nMOS sinks] --side--> outp or outn
+ slow_a ->[both ranges always on] --vbn, vbf--> [trim DAC, 8 bit nMOS sinks] --side--> outp or outn
  clk, rst_n, cal, slow, q --> [trim logic] --> short, slow_a, side, d[7:0],
                                                done, code_fast[8:0], code_slow[8:0]
 ```
