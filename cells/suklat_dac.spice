@@ -182,8 +182,8 @@ Xcascd vdd vcn dump vss sg13_lv_nmos w=8u l=0.3u ng=2 as=2.72p ad=1.52p ps=17.36
 * half scale: with 8 units the tails followed the dump node and kicked vbn, which left 0.4 LSB
 * 4 ns after the first step at fast_hot. The bias takes 16 fast units (6.5 uA at typical).
 * vbf is the fast range's unit gate, which the bias block holds in both ranges, so vcb and vcn stay
-* put at a range change. Fed from vbn, they had to move 0.1 V through their decaps on sub-uA
-* currents, and 1 mV decisions after a change into the fast range failed for up to ten cycles.
+* put at a range change; fed from vbn, they would move 0.1 V through their decaps on sub-uA
+* currents, for tens of cycles after a change into the fast range.
 * The slow range's tails and summing node sit 70 to 110 mV higher for it.
 Xbref pgate vbf vss vss sg13_lv_nmos w=0.6u l=1u ng=2 as=0.204p ad=0.114p ps=2.56u pd=1.36u
 Xbdiode pgate pgate vdd vdd sg13_lv_pmos w=1u l=2u ng=2 as=0.34p ad=0.19p ps=3.36u pd=1.76u

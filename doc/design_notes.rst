@@ -312,3 +312,7 @@ Cascode biases at a range change
    With stored codes that trim 30 mV, 1 mV decisions after a slow-to-fast change were right only from cycle 11 at fast_hot (cycle 12 with the codes on opposite sides), from cycles 7 and 8 at typical and from 5 and 6 at slow_cold, against the four cycles that the specification allows (``range_change_1mv`` on the extracted core at commit a4f30a0, 8, 4 and 2 wrong decisions). Every fast-to-slow change was valid from cycle 4. vcb and vcn, the DAC's cascode gates, were fed from 2 and 12 units mirrored from vbn and held by about 0.45 pF each, so when the unit current tripled they had to move 90 to 160 mV on sub-microamp currents, with a time constant near 100 ns. The unit drains, the summing node and the dump followed them down, and the units, whose output resistance is low, gave a few percent less current. The range_change row, which judges 2.5 mV on cycles 4 and 5 with codes for 20 mV, and the DAC settling bench, which steps codes within one range, did not see it.
 
    The DAC's cascode bias reference now takes its gate from vbf, the fast range's diode in the bias block, which stays on in both ranges, so vcb and vcn do not move at a range change. The first attempt met the row: 0 wrong decisions at the three corners, every decision right from cycle 1 to 3 (``signoff sim signoff/suklat.toml range_change`` on the extracted core). The reference left its place in the unit array, which now holds a spare pair, and is drawn beside the bias stacks. The slow range pays for it: power_slow rises from 0.2315 to 0.2382 mW (power bench, extracted core, typical), and its cascode nodes sit 70 to 140 mV higher. At full code the output's compliance point, where the port current has fallen by 1%, rises from 273 to 333 mV at ss, 1.08 V, -20 C and from 323 to 385 mV at 85 C, against an output near 0.71 V (``block_dac`` on the schematic). The slow full scale grows by about 5%, and trim_range_slow reads 40.4 mV at worst (fast_hot, -20 C) against 37.9 mV. dac_settling reads 0.07 to 0.21 LSB at slow_cold and fast_hot at -20 and 85 C on the extracted DAC (``signoff sim signoff/suklat_dac.toml dac_settle``).
+
+   ``.ci/run`` on a clean clone of commit 03b0c3e, with an empty HOME, ended green, each of the four configurations in SIGNOFF PASS. It read range_change_1mv 0 at the three corners, every decision right from cycle 1 to 3 after either change, with codes 190 (fast) and 171 (slow) at typical, 203 and 175 at slow_cold and 168 and 161 at fast_hot; power_slow 0.2382 mW and power_fast 0.7603 mW; trim_range_slow 40.39 mV and trim_range_fast 34.88 mV at worst (fast_hot, -20 C); dac_settling 0.068 to 0.209 LSB; and the residual offsets 0.25 mV at worst. The raw offsets of the six fixed-seed samples are not those of earlier runs (up to 7.52 mV at fast_hot, sample 2, against 3.85 mV at commit 5a8f368), with every residual still within 0.25 mV. The DAC gained a device, and ngspice draws each device's mismatch in netlist order, so the same seeds likely fall on different devices; no run has confirmed that.
+
+   The run took 5646 s on the eight threads of this machine, and 690 CPU minutes (41,192 s user, 227 s system), 5367 s of them in the comparator's rows. The same benches ran about two and a half times slower a run than in the earlier CI timings above: an offset run took about 890 s against about 370 s at commit cb51ecd, and a function run about 1150 s. The range_change_1mv bench took 240 to 390 s a corner. No run here separated the machine's speed from this change. The CPU time is over the 120 minutes that the project's CI allows, as it was before this change (221 CPU minutes at commit 3deab47, above); cutting it is open.

@@ -19,27 +19,27 @@ Suklat is an offset-trimmed sense-amplifier comparator for the baseband ADC of a
 The table gives every row of the specification at the three corners: typical (tt, 1.2 V, 27 C), slow_cold (ss, 1.08 V, -20 C) and fast_hot (ff, 1.32 V, 85 C), each the worst value toward its limit over -20, 27 and 85 C where the row runs there and over six fixed-seed mismatch samples for the offset rows. The transistor rows ("extracted core") run on the preamplifier, the latch and the DAC extracted by Magic with their parallel fingers merged (`make pex`), with the bias block and the output latch from their schematics, so the sign-off labels them "on the schematic". The model rows come from the model bench (`model/`), which takes its parameters at each corner from simulations of the same netlists and is compared with the transistors in model_agreement. The logic rows come from the cocotb bench of the trim logic around the model, in Icarus, and the flow rows from the trim logic routed by the kit's stock OpenROAD flow (`flow/`). A row that is not met is listed in `signoff/pending`; the datasheet (`doc/datasheet.rst`) explains each one.
 
 <!-- results: scripts/results_table.py -->
-Written by `scripts/results_table.py` from the `signoff run signoff/suklat.toml` of commit 5a8f368.
+Written by `scripts/results_table.py` from the `signoff run signoff/suklat.toml` of commit 03b0c3e.
 
 | row | source | typical | slow_cold | fast_hot | limit | status |
 |---|---|---|---|---|---|---|
-| delay_fast | extracted core | 0.3851 | 0.663 | 0.2658 | at most 0.7 ns | met |
-| delay_slow | extracted core | 0.3793 | 0.6397 | 0.2631 | at most 1.5 ns | met |
+| delay_fast | extracted core | 0.385 | 0.6627 | 0.2657 | at most 0.7 ns | met |
+| delay_slow | extracted core | 0.3808 | 0.6502 | 0.2643 | at most 1.5 ns | met |
 | residual_offset_fast | extracted core | 0.15 | 0.15 | 0.25 | at most 1.5 mV | met |
-| residual_offset_slow | extracted core | 0.15 | 0.15 | 0.15 | at most 1.5 mV | met |
-| raw_offset_fast | extracted core | -1.66 to 3.027 | -2.832 to 2.871 | -1.465 to 3.848 | none | quoted |
-| raw_offset_slow | extracted core | -1.777 to 2.988 | -2.832 to 2.793 | -1.738 to 3.574 | none | quoted |
+| residual_offset_slow | extracted core | 0.05 | 0.15 | 0.15 | at most 1.5 mV | met |
+| raw_offset_fast | extracted core | -0.4883 to 4.512 | -1.191 to 3.34 | -0.8008 to 7.519 | none | quoted |
+| raw_offset_slow | extracted core | -1.074 to 4.082 | -1.543 to 3.184 | -1.113 to 6.387 | none | quoted |
 | trim_range_fast | extracted core | 36.41 | 37.66 | 34.88 | at least 30 mV | met |
-| trim_range_slow | extracted core | 40.98 | 43.44 | 37.93 | at least 30 mV | met |
+| trim_range_slow | extracted core | 43.67 | 46.48 | 40.39 | at least 30 mV | met |
 | noise_fast | extracted core | 0.5533 | 0.3696 | 0.7528 | at most 1.0 mV rms | met |
 | power_fast | extracted core | 0.7603 | typical only | typical only | at most 1.0 mW | met |
-| power_slow | extracted core | 0.2315 | typical only | typical only | at most 0.25 mW | met |
+| power_slow | extracted core | 0.2382 | typical only | typical only | at most 0.25 mW | met |
 | function_typical | extracted core | 0 | typical only | typical only | at most 0 | met |
 | function | extracted core | 0 | 0 | 0 | at most 0 | met |
 | range_change | extracted core | 0 | 0 | 0 | at most 0 | met |
 | model_agreement | model | 7.91 | 6.06 | 7.62 | at most 20 % | met |
-| decision_error_rate | model | -2.919 | -5.818 | -2.043 | none | quoted |
-| trim_yield | model | 100 | 100 | 100 | none | quoted |
+| decision_error_rate | model | -2.916 | -5.827 | -2.041 | none | quoted |
+| trim_yield | model | 100 | 100 | 99.99 | none | quoted |
 | kickback | extracted core | 31.11 | 21.61 | 40.89 | at most 2 mV | missed (stretch) |
 | metastability | model | -12.47 | -4.987 | -19.52 | at most -9 | missed (stretch) |
 | logic_bench | RTL | 0 | one run | one run | at most 0 | met |
@@ -48,9 +48,10 @@ Written by `scripts/results_table.py` from the `signoff run signoff/suklat.toml`
 | flow_violations | routed logic | 0 | one run | one run | at most 0 | met |
 | flow_slack_slow | routed logic | 0.0895 | one run | one run | at least 0 ns | met |
 | flow_slack_fast | routed logic | 0.124 | one run | one run | at least 0 ns | met |
+| range_change_1mv | extracted core | 0 | 0 | 0 | at most 0 | met |
 <!-- end of results -->
 
-The drawn blocks are also judged alone: `signoff/suklat_preamp.toml`, `signoff/suklat_latch.toml` and `signoff/suklat_dac.toml` pass DRC, LVS and their one row each (preamp_noise, latch_function, dac_settling) in the `signoff run` of each configuration at commit 5a8f368. The DAC settles to within 0.09 to 0.27 LSB of its final output 4 ns after the search's steps and the most significant carry (`signoff run signoff/suklat_dac.toml` at commit c479119 on the extracted DAC, whose bench drives the bits through 2 kohm). `make pex` prints each drawn block's extracted wiring: each preamplifier output carries 12.7 fF and each input 24.4 fF, the DAC's summing node 11.6 fF, and each differential pair of nets (inp and inn, outp and outn, lp and ln, the DAC's ports) is equal within 0.4%. The blocks cover 630, 338 and 2,373 um2.
+The drawn blocks are also judged alone: `signoff/suklat_preamp.toml`, `signoff/suklat_latch.toml` and `signoff/suklat_dac.toml` pass DRC, LVS and their one row each (preamp_noise, latch_function, dac_settling) in the `signoff run` of each configuration at commit 03b0c3e. The DAC settles to within 0.07 to 0.21 LSB of its final output 4 ns after the search's steps and the most significant carry (`signoff run signoff/suklat_dac.toml` at commit 03b0c3e on the extracted DAC, whose bench drives the bits through 2 kohm). `make pex` prints each drawn block's extracted wiring: each preamplifier output carries 12.7 fF and each input 24.4 fF, the DAC's summing node 11.6 fF, and each differential pair of nets (inp and inn, outp and outn, lp and ln, the DAC's ports) is equal within 0.4%. The blocks cover 630, 338 and 2,373 um2.
 
 `doc/design_notes.rst` records the crossings, the 20-sample runs, the model's agreement and every design failure. After a run, every figure is in `build/signoff/suklat/report.json`.
 
