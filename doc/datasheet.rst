@@ -29,7 +29,7 @@ Ports
      - range select: 0 fast, 1 slow; change it while clk is low (see Operation)
    * - cal
      - in
-     - a rising edge starts one calibration of both ranges; hold it high until clk runs at 125 MHz (see Calibration)
+     - a rising edge starts one calibration of both ranges; raise it no sooner than 2 us after vdd and iref come up, and hold it high until clk runs at 125 MHz (see Calibration)
    * - rst_n
      - in
      - asynchronous reset, active low, released synchronously
@@ -52,6 +52,8 @@ Calibration
 -----------
 
 Each range is trimmed at the clock at which you use it: the fast range at 500 MHz and the slow range at 125 MHz. The fast range's threshold depends on the clock, because at 500 MHz its preamplifier has not fully settled by the clock edge and the latch's own offset reaches the input through less gain than at 125 MHz. On the six mismatch samples at fast_hot that shift reached 1.2 mV on the circuit before this change (design notes, memory and rate shift), so a calibration at 125 MHz would not hold the fast range within 1.5 mV. On the finished core without mismatch the shift is under 0.07 mV at code zero but reaches 0.40 mV at full code (fast_hot, 85 C; ``make memory`` at commit c479119 on the extracted preamplifier, latch and DAC). The threshold does not depend on the comparator's previous decisions by more than 0.051 mV at any corner (the same runs: threshold after three decisions of 1 less that after three of 0).
+
+After vdd and iref come up, the bias takes over a microsecond to settle, because vtail is held by 3 pF and fed from a 2.25 uA replica. In the bias block's bench on the schematic (``signoff sim signoff/suklat.toml block_bias --schematic`` at each corner, commit 03b0c3e, with a 100 ns supply ramp), vtail reaches 99% of its final value 1.08 us after the ramp starts at typical, 27 C, 1.24 us at slow_cold, -20 C, and 0.95 us at fast_hot, 85 C. Hold cal low for at least 2 us after power-up. A calibration started earlier trims against a tail that is still rising, and its codes do not hold once the bias has settled.
 
 Hold the inputs at the same voltage, run clk at 500 MHz and raise cal. The logic closes the input short, which ties inp to inn behind the pins. A difference at your source still reaches the gates, scaled by the short's share of the 200 ohm legs (cal_share of the function bench, in the results table). Count the rising edges of clk from the first one at which cal is high, which is edge 1:
 
@@ -78,7 +80,9 @@ Switch clk to 125 MHz so that every period from one edge between 86 and 98 on is
 
 Each search sets the side bit and then magnitude bits 7 to 0, each by a majority of five decisions taken after a wait of four cycles. The logic registers each decision once before it counts it, so the comparator's decision has a whole 500 MHz cycle to reach the logic. A rising edge on cal while a calibration runs is ignored, and a calibration always starts at 500 MHz: after a reset in the middle of one, return clk to 500 MHz before you raise cal again. Reset clears both codes and done at once. Done rises once both codes are stored and cal has been seen low, and the logic's clock gate then stays closed until the next rising edge on cal.
 
-One LSB of the DAC moves the threshold by about 0.15 mV in either range at typical (0.153 and 0.155 mV in the model bench's dc run). The full code of either side moves it by at least 34 mV at every corner (trim rows below).
+The residual offset in the results holds at the temperature and supply at which you calibrated: each offset run calibrates and measures at one corner's temperature and supply. A code that you keep while the die warms or the supply moves is not held to it. The correction of a stored code changes with temperature: at typical and 1.2 V the full code moves the fast range's threshold by 40.4 mV at 27 C and by 46.5 mV at 85 C (trim rows), so a code that corrects 10 mV at 27 C corrects 11.5 mV at 85 C, an error as large as the whole residual limit, before the offset itself drifts. Calibrate again after the temperature or the supply changes.
+
+One LSB of the DAC moves the threshold by 0.158 to 0.159 mV in the fast range and by 0.183 to 0.184 mV in the slow range at typical, 27 C: the full code's shift from code zero on either side, divided by 255 (40.39 to 40.51 mV and 46.72 to 46.84 mV, trim bench of the run in the results). The full code of either side moves it by at least 34 mV at every corner (trim rows below).
 
 Results
 -------

@@ -245,7 +245,7 @@ Changed architecture
 Drawn core
 ----------
 
-The comparator with the preamplifier, the latch and the DAC drawn and extracted was run at fast_hot on the sign-off's own netlists, without mismatch, and on 20 samples of a seed that no run of the project uses (M1 to M8). A later reading of the next plan added P4.
+The comparator with the preamplifier, the latch and the DAC drawn and extracted was run at fast_hot on the sign-off's own netlists, without mismatch, and on 20 samples of a seed that no run of the project uses (M1 to M8). A later reading of the next plan added P4, and a reading of the datasheet D1.
 
 .. list-table::
    :header-rows: 1
@@ -301,6 +301,11 @@ The comparator with the preamplifier, the latch and the DAC drawn and extracted 
      - serious
      - The rate shift is also read on six mismatch samples and judged by the worst.
      - ``make rate-shift`` (six samples at every corner), recorded in the design notes.
+   * - D1
+     - The datasheet binds no residual to its calibration's temperature and supply, allows cal before the bias settles, and quotes a small-signal LSB that reads low.
+     - minor
+     - Each condition stated; LSB from the trim rows.
+     - ``trim`` rows; ``block_bias``.
 
 Calibration at each range's own clock
 -------------------------------------

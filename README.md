@@ -25,8 +25,8 @@ Written by `scripts/results_table.py` from the `signoff run signoff/suklat.toml`
 |---|---|---|---|---|---|---|
 | delay_fast | extracted core | 0.385 | 0.6627 | 0.2657 | at most 0.7 ns | met |
 | delay_slow | extracted core | 0.3808 | 0.6502 | 0.2643 | at most 1.5 ns | met |
-| residual_offset_fast | extracted core | 0.15 | 0.15 | 0.25 | at most 1.5 mV | met |
-| residual_offset_slow | extracted core | 0.05 | 0.15 | 0.15 | at most 1.5 mV | met |
+| residual_offset_fast | extracted core | 0.15 | 0.15 | 0.25 | at most 1.5 mV, at the calibration's temperature and supply | met |
+| residual_offset_slow | extracted core | 0.05 | 0.15 | 0.15 | at most 1.5 mV, at the calibration's temperature and supply | met |
 | raw_offset_fast | extracted core | -0.4883 to 4.512 | -1.191 to 3.34 | -0.8008 to 7.519 | none | quoted |
 | raw_offset_slow | extracted core | -1.074 to 4.082 | -1.543 to 3.184 | -1.113 to 6.387 | none | quoted |
 | trim_range_fast | extracted core | 36.41 | 37.66 | 34.88 | at least 30 mV | met |
@@ -71,7 +71,7 @@ Only a run whose last line reads SIGNOFF PASS is signed off. While items stand i
 
 ## Calibration
 
-Each range is trimmed at the clock at which it is used. Raise cal with clk at 500 MHz: the logic closes the input short, which ties inp to inn behind the pins, so the source must present no difference (a source difference reaches the gates scaled by the short's share, cal_share of the function bench). Counting from the first rising edge at which cal is high, the logic searches the fast range at edges 3 to 84 and then selects the slow range and waits. Switch clk to 125 MHz so that every period from one edge between 86 and 98 on is 8 ns, then lower cal; the slow search starts at edge 100, or two edges after cal is seen low if that is later, and ends at edge 181. For each range the logic clears the code, sets the side bit and then tries each magnitude bit from 7 to 0, each by a majority of five registered decisions after a wait of four cycles. Done then rises, and the logic's clock gate (sg13g2_lgcp_1) stays closed until the next calibrate. After done, slow selects the range and its stored code.
+Each range is trimmed at the clock at which it is used. Hold cal low for at least 2 us after vdd and iref come up: vtail, held by 3 pF, reaches 99% of its final value 0.95 to 1.24 us after a 100 ns supply ramp starts (`block_bias` on the schematic at the three corners), and a calibration against a tail still rising stores codes that do not hold. Raise cal with clk at 500 MHz: the logic closes the input short, which ties inp to inn behind the pins, so the source must present no difference (a source difference reaches the gates scaled by the short's share, cal_share of the function bench). Counting from the first rising edge at which cal is high, the logic searches the fast range at edges 3 to 84 and then selects the slow range and waits. Switch clk to 125 MHz so that every period from one edge between 86 and 98 on is 8 ns, then lower cal; the slow search starts at edge 100, or two edges after cal is seen low if that is later, and ends at edge 181. For each range the logic clears the code, sets the side bit and then tries each magnitude bit from 7 to 0, each by a majority of five registered decisions after a wait of four cycles. Done then rises, and the logic's clock gate (sg13g2_lgcp_1) stays closed until the next calibrate. After done, slow selects the range and its stored code. The residual offset holds at the temperature and supply of the calibration; calibrate again after either changes (see the datasheet).
 
 ## Ports
 
@@ -82,7 +82,7 @@ Each range is trimmed at the clock at which it is used. Raise cal with clk at 50
 | clk | in | high evaluates, low resets; 500 MHz in the fast range, 125 MHz in the slow range, in use and while that range is calibrated |
 | iref | in | 10 uA reference current into a diode-connected device |
 | slow | in | range: 0 fast, 1 slow |
-| cal | in | rising edge starts a calibration; held high until clk runs at 125 MHz |
+| cal | in | rising edge starts a calibration, no sooner than 2 us after vdd and iref come up; held high until clk runs at 125 MHz |
 | rst_n | in | asynchronous reset, active low, released synchronously |
 | q, qb | out | decision, q high when inp is above inn plus the trimmed threshold |
 | done | out | high once both codes are stored |
