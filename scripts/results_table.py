@@ -17,11 +17,10 @@ CONDITION = {"residual_offset_fast": "at the calibration's temperature and suppl
 
 def limits():
     """The locked rows of the specification, then the configuration's own."""
-    rows = []
-    for name in ("suklat.limits.toml", "suklat.toml"):
-        with open(os.path.join(ROOT, "signoff", name), "rb") as handle:
-            rows += tomllib.load(handle).get("spec", [])
-    return rows
+    with open(os.path.join(ROOT, "signoff", "suklat.limits.toml"), "rb") as handle:
+        rows = tomllib.load(handle)["spec"]
+    with open(os.path.join(ROOT, "signoff", "suklat.toml"), "rb") as handle:
+        return rows + tomllib.load(handle).get("spec", [])
 
 
 def read_values(path):
